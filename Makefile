@@ -1,0 +1,35 @@
+# wispbq: netlists, tests, block benches and sign-off
+
+.DEFAULT_GOAL := all
+include mk/xschem.mk
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
+TT_BENCHES := ac noise thd supply function stability headroom
+BLOCK_BENCHES := ccii_block capbank_ron vcm_check
+
+.PHONY: all test signoff tt blocks clean $(BLOCK_BENCHES)
+
+all: netlists
+
+test:
+	python3 -m pytest -q
+
+# every configuration, whole, as CI runs it
+signoff: netlists
+	@for config in $(SIGNOFF_RUNS); do signoff run $$config || exit 1; done
+
+# the whole filter at tt, one bench after the other, with its table
+tt: netlists
+	@for bench in $(TT_BENCHES); do signoff sim signoff/wispbq.toml $$bench --corner tt || exit 1; done
+
+# block benches outside CI, one run folder each
+blocks: $(BLOCK_BENCHES)
+
+$(BLOCK_BENCHES): netlists
+	@rm -rf build/bench/$@ && mkdir -p build/bench/$@
+	cd build/bench/$@ && ngspice -b ../../../benches/$@.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@sh benches/$@.post build/bench/$@ | tee build/bench/$@/result.txt
+
+clean:
+	rm -rf build

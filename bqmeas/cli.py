@@ -1,0 +1,223 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from .headroom import headroom
+from .loop import check_injection, loop_gain, margins
+from .response import noise_at, peak, response_figures
+from .spectrum import thd, tone_gain
+from .table import MeasureError, read_table
+
+NAME = re.compile(r"[A-Za-z0-9_]+")
+
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def positive(text):
+    value = finite(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"'{text}' must be above zero")
+    return value
+
+
+def figure_name(text, what):
+    if not NAME.fullmatch(text):
+        raise MeasureError(f"{what} '{text}' must be letters, digits and underscores")
+    return text
+
+
+def vector_suffix(text):
+    name, colon, suffix = text.rpartition(":")
+    if not colon or not name:
+        raise MeasureError(f"--vector '{text}' must be NAME:SUFFIX")
+    return name, figure_name(suffix, "suffix")
+
+
+def location(args):
+    return Path(args.dir or args.top_dir or os.environ.get("SIGNOFF_DIR") or ".")
+
+
+def load(args, file, scale=True):
+    return read_table(location(args) / file, scale=scale)
+
+
+# COMMANDS
+def run_response(args):
+    table = load(args, args.file)
+    frequency = table.expect_scale("frequency")
+    figures, suffixes = [], set()
+    for text in args.vector:
+        name, suffix = vector_suffix(text)
+        if suffix in suffixes:
+            raise MeasureError(f"suffix '{suffix}' is given twice")
+        suffixes.add(suffix)
+        response = table.complex(name)
+        try:
+            centre, gain, attenuation = response_figures(frequency, response)
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}, {name}: {error}") from None
+        figures += [(f"fc_{suffix}_mhz", centre / 1e6), (f"gain_{suffix}_db", gain),
+                    (f"atten_{suffix}_db", attenuation)]
+    return figures
+
+
+def run_noise(args):
+    name, suffix = vector_suffix(args.vector)
+    response = load(args, args.acfile)
+    frequency = response.expect_scale("frequency")
+    transfer = response.complex(name)
+    try:
+        centre, _ = peak(frequency, transfer)
+    except MeasureError as error:
+        raise MeasureError(f"{response.path}, {name}: {error}") from None
+    noise = load(args, args.noisefile)
+    frequency = noise.expect_scale("frequency")
+    spectrum = noise.real(args.spectrum)
+    try:
+        density = noise_at(frequency, spectrum, centre)
+    except MeasureError as error:
+        raise MeasureError(f"{noise.path}, {args.spectrum}: {error}") from None
+    return [(f"noise_{suffix}_pa", density * 1e12)]
+
+
+def run_thd(args):
+    figure = figure_name(args.name, "--name")
+    table = load(args, args.file)
+    time = table.expect_scale("time")
+    signal = table.real(args.vector)
+    try:
+        value = thd(time, signal, args.freq, args.periods, args.harmonics)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}, {args.vector}: {error}") from None
+    return [(figure, value)]
+
+
+def run_tone(args):
+    figure = figure_name(args.name, "--name")
+    if len(args.freq) != len(args.window):
+        raise MeasureError(f"{len(args.freq)} --freq against {len(args.window)} --window, "
+                           "each tone needs one of each")
+    table = load(args, args.file)
+    time = table.expect_scale("time")
+    output = table.real(args.out)
+    reference = table.real(args.source)
+    figures = []
+    for frequency, (start, stop) in zip(args.freq, args.window):
+        try:
+            figures.append((figure, tone_gain(time, output, reference, frequency, start, stop)))
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}, tone at {frequency:.6g} Hz: {error}") from None
+    return figures
+
+
+def run_loop(args):
+    figures, notes, results = [], [], []
+    for name, voltage_file, current_file in args.probe:
+        figure_name(name, "probe")
+        if name in (result[0] for result in results):
+            raise MeasureError(f"probe {name} is given twice")
+        runs = []
+        for file in (voltage_file, current_file):
+            table = load(args, file)
+            runs.append((table.expect_scale("frequency"),
+                         {vector: table.complex(vector) for vector in ("vd", "vs", "ip")}))
+        (frequency, voltage_run), (frequency_i, current_run) = runs
+        check_injection(frequency, voltage_run, frequency_i, current_run, name)
+        try:
+            phase_margin, gain_margin, bound = margins(frequency, loop_gain(voltage_run, current_run))
+        except MeasureError as error:
+            raise MeasureError(f"probe {name}: {error}") from None
+        results.append((name, phase_margin, gain_margin))
+        figures += [(f"pm_{name}_deg", phase_margin), (f"gm_{name}_db", gain_margin)]
+        if bound:
+            notes.append(f"gm_{name}_db is a lower bound, the phase of T stays above -180 deg "
+                         f"up to {frequency[-1]:.4g} Hz")
+
+    worst = min(results, key=lambda result: result[1])
+    figures += [("pm_deg", worst[1]), ("gm_db", min(result[2] for result in results))]
+    return figures + [("worst_pm", worst[0])] + [("note", note) for note in notes]
+
+
+def run_headroom(args):
+    table = load(args, args.file, scale=False)
+    lowest, gain_ref, margin_ref, ended = headroom(table, args.ref_vdd, args.limit_db, args.margin_v)
+    figures = [("vdd_min_v", lowest), ("gain_ref_db", gain_ref), ("margin_ref_v", margin_ref)]
+    if ended:
+        figures.append(("note", "every point passes, so vdd_min_v is the lowest swept supply "
+                                "and the sweep ended first"))
+    return figures
+
+
+# ARGUMENTS
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m bqmeas",
+                                  description="Figures from ngspice wrdata files for signoff.")
+    top.add_argument("--dir", dest="top_dir", metavar="DIR", help="folder of the data files (default $SIGNOFF_DIR or .)")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="folder of the data files (default $SIGNOFF_DIR or .)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("response", parents=[common], help="fc, peak gain and 5 fc attenuation")
+    command.add_argument("file")
+    command.add_argument("--vector", action="append", required=True, metavar="NAME:SUFFIX")
+    command.set_defaults(run=run_response)
+
+    command = commands.add_parser("noise", parents=[common], help="input-referred noise at fc")
+    command.add_argument("acfile")
+    command.add_argument("noisefile")
+    command.add_argument("--vector", required=True, metavar="NAME:SUFFIX")
+    command.add_argument("--spectrum", default="inoise_spectrum")
+    command.set_defaults(run=run_noise)
+
+    command = commands.add_parser("thd", parents=[common], help="THD of a coherently sampled tone")
+    command.add_argument("file")
+    command.add_argument("--vector", required=True)
+    command.add_argument("--freq", type=positive, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--harmonics", type=int, default=9)
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=run_thd)
+
+    command = commands.add_parser("tone", parents=[common], help="gain of one or more tones")
+    command.add_argument("file")
+    command.add_argument("--out", required=True, metavar="NAME")
+    command.add_argument("--in", dest="source", required=True, metavar="NAME")
+    command.add_argument("--freq", type=positive, action="append", required=True)
+    command.add_argument("--window", type=finite, nargs=2, action="append", required=True, metavar=("T0", "T1"))
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=run_tone)
+
+    command = commands.add_parser("loop", parents=[common], help="phase and gain margins by double injection")
+    command.add_argument("--probe", nargs=3, action="append", required=True, metavar=("NAME", "VFILE", "IFILE"))
+    command.set_defaults(run=run_loop)
+
+    command = commands.add_parser("headroom", parents=[common], help="lowest supply that keeps the gain")
+    command.add_argument("file")
+    command.add_argument("--ref-vdd", type=positive, required=True)
+    command.add_argument("--limit-db", type=positive, required=True)
+    command.add_argument("--margin-v", type=finite, required=True)
+    command.set_defaults(run=run_headroom)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.run(args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    # Print only once every figure is measured
+    for name, value in figures:
+        text = value if isinstance(value, str) else f"{value:.8g}"
+        print(f"{name} = {text}")
+    return 0

@@ -1,0 +1,17 @@
+# XSCHEM NETLISTS
+XSCHEM_CELLS := ccii capbank bias
+XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
+XSCHEM_RUN := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_subckt 1'
+
+.PHONY: netlists
+netlists: $(XSCHEM_NETLISTS) build/xschem/cells.spice
+
+# xschem can exit 1 without a netlist when HOME has no .xschem, so the rule makes it first.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM_RUN) -o $(@D) -N $(@F) $< || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# plain decks outside sign-off read the three cells with their .subckt lines in force
+build/xschem/cells.spice: $(XSCHEM_NETLISTS)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $^ > $@
