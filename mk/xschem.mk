@@ -12,6 +12,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM_RUN) -o $(@D) -N $(@F) $< || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
-# plain decks outside sign-off read the three cells with their .subckt lines in force
-build/xschem/cells.spice: $(XSCHEM_NETLISTS)
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $^ > $@
+# plain decks and block benches read the cells with their .subckt lines in force
+build/xschem/%.sub.spice: build/xschem/%.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+build/xschem/cells.spice: $(XSCHEM_CELLS:%=build/xschem/%.sub.spice)
+	cat $^ > $@
