@@ -1,0 +1,26 @@
+* capbank_ron: on-resistance of a bottom-plate switch in range B at ss, -40 C, 1.62 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../build/xschem/cells.spice
+.temp -40
+.param vdd=1.62
+
+vdd vdd 0 {vdd}
+vrng rng 0 {vdd}
+vcm vcm 0 {vdd/2}
+* A and B held at mid-rail, so each switch carries only the test current
+ra a vcm 10
+rb b vcm 10
+xbank a b rng vdd 0 capbank
+itest 0 xbank.p1 dc 0 ac 1
+
+.control
+set num_threads=1
+op
+ac lin 1 53.1e6 53.1e6
+* the test current sees the switch in parallel with C1B to A; at DC only the switch
+let r_dc = v(xbank.p1)
+ac lin 1 1e3 1e3
+let ron = mag(v(xbank.p1))
+print ron
+.endc
+.end

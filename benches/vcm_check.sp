@@ -1,0 +1,54 @@
+* vcm_check: range A with VCM through 10 Ohm (x_a) and from an ideal source (x_b)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/cells.spice
+.include ../spice/biquad.spice
+.include ../spice/wispbq.spice
+.param vdd=1.8
+
+* SUPPLY, REFERENCES
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vcma vcmsa 0 {vdd/2}
+rcma vcmsa vcma 10
+vcmb vcmsb 0 {vdd/2}
+rcmb vcmsb vcmb 1e-6
+irefa 0 irefa 25u
+rrefa irefa 0 1meg
+irefb 0 irefb 25u
+rrefb irefb 0 1meg
+vrngl rngsa 0 0
+rrnga rngsa rnga 1k
+vrngh rngsb 0 0
+rrngb rngsb rngb 1k
+
+* RANGE A
+iina mid ina dc 0 ac 1
+rsa ina mid 50k
+csa ina mid 0.2p
+xa ina outa vcma rnga irefa vdd 0 wispbq
+cla outa mid 0.2p
+vsa outa la 0
+rla la mid 200
+
+* RANGE A, IDEAL VCM
+iinb mid inb dc 0 ac 1
+rsb inb mid 50k
+csb inb mid 0.2p
+xb inb outb vcmb rngb irefb vdd 0 wispbq
+clb outb mid 0.2p
+vsb outb lb 0
+rlb lb mid 200
+
+.control
+set num_threads=1
+ac dec 100 2e6 1e9
+let ha = i(vsa)
+let hb = i(vsb)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata ac.txt ha hb
+let ripple_mv_per_ua = 1e3*1e-6*mag(v(vcma))
+meas ac vcm_ripple_mv_per_ua max ripple_mv_per_ua
+.endc
+.end
