@@ -22,6 +22,9 @@ signoff: netlists
 # the whole filter at tt, one bench after the other, with its table
 tt: netlists
 	@for bench in $(TT_BENCHES); do signoff sim signoff/wispbq.toml $$bench --corner tt || exit 1; done
+	@head -n 2 build/signoff/wispbq.sim.ac/spec/table.md > build/tt_table.md
+	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/wispbq.sim.$$bench/spec/table.md; done >> build/tt_table.md
+	@echo; cat build/tt_table.md
 
 # block benches outside CI, one run folder each
 blocks: $(BLOCK_BENCHES)
