@@ -44,8 +44,9 @@ schematic, from the runs of 2026-12-23.
      - high
      - X idle set through its own pin IBX. The bias mirror gives the last filter conveyor 13 uA (130 uA of X
        idle), the other three 10 uA.
-     - Row thd_a: -45.1 dB at tt and -43.6 dB at ss_cold, but -37.0 dB at ff_hot, which misses (pending, with
-       the attempts in the failures notes).
+     - Row thd_a: -45.1 dB at tt and -43.6 dB at ss_cold, but -37.0 dB at ff_hot, which misses. At ff_hot
+       the cascodes of PX and PZ lose their V_DSsat. The row is pending, with three attempts in the failures
+       notes.
    * - 5
      - Range B at ss_cold. Switches at the top plates sit near VCM and barely conduct.
      - high

@@ -37,11 +37,24 @@ THD at the edge after the current cut
 THD missed at ff_hot (open)
    thd_a is -37.0 dB and thd_b -39.9 dB at ff_hot. The output of the first biquad alone already reads
    -41.3 dB there, against -49.2 dB at tt, so the first biquad's conveyors contribute even though their
-   swing is small. The likely cause is the split of the signal current between each X port and its load,
-   which moves with gm(PX) along the swing when the loop gain at 2 fc is low, as it is at 125 C. Two
-   attempts were recorded. IBX at 0.6, 0.6, 1.2 and 1.6 times 10 uA (biquad 1 input and filter, biquad 2
-   input and filter) gave -35.2 dB at ff_hot. All four at 1.3 times gave -39.9 dB but would take the supply
-   past 2.2 mA. The row stays open for the corner work.
+   swing is small. HD2 dominates (-37.2 dB, HD3 -53.1 dB). In place at ff_hot the PX and PZ cascodes of the last filter
+   conveyor sit 23 to 38 mV below V_DSsat, which is near 0.49 V a device at 125 C, so the PZ to PX copy
+   depends on V(X) - V(Z). Three attempts are recorded:
+
+   - IBX at 0.6, 0.6, 1.2 and 1.6 times 10 uA (biquad 1 input and filter, biquad 2 input and filter):
+     -35.2 dB at ff_hot and -41.9 dB at tt. All four at 1.3 times gave -39.9 dB at ff_hot, but the supply
+     would pass 2.2 mA.
+   - Cascode units of PX and PZ widened from 2.5 to 4 um: the cascodes stayed below V_DSsat, and thd_a
+     fell to -32.9 dB at ff_hot and -38.2 dB at tt.
+   - PX, PZ and their cascodes all at 3.5 um, with CC cut to 5.5 um square to hold L_x: -32.7 dB at ff_hot,
+     and loop_pm fell to 35 deg at ss_cold.
+
+   The row stays open. The top stack needs its headroom at ff_hot back, which is work for the corners.
+
+Bias mirror outputs near triode at ss_cold (open)
+   At ss_cold the output cascodes of the bias mirror sit 12 mV below V_DSsat (42 mV for the 13 uA output),
+   because the pin diodes of the conveyors leave about 0.77 V. The currents are still within a few percent,
+   and no row moves, but the margin belongs to the corner work.
 
 VCM check at 3.5% (open)
    The review's check wants fc within 1% of its value with an ideal VCM. With VCM through 10 Ohm fc_a moves

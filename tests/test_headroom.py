@@ -1,28 +1,14 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from bqmeas.cli import main
+from helpers import printed, run
 
-ROOT = Path(__file__).resolve().parents[1]
+
 LIMITS = ["--ref-vdd", "1.8", "--limit-db", "0.5", "--margin-v", "0.05"]
 
 
 def figures(capsys, *argv):
-    assert main(list(argv)) == 0
-    lines = capsys.readouterr().out.splitlines()
-    pairs = [line.split(" = ") for line in lines]
-    return {name: value if name == "note" else float(value) for name, value in pairs}
-
-
-def run(*argv):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "bqmeas", *argv], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return dict(printed(capsys, *argv, text=("note",)))
 
 
 def sweep(path, gain, margin, supply=None, seed=3):

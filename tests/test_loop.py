@@ -1,31 +1,18 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bqmeas.cli import main
 from bqmeas.loop import loop_gain
 from bqmeas.table import write_table
 
-ROOT = Path(__file__).resolve().parents[1]
+from helpers import ROOT, printed, run
+
 FREQUENCY = np.logspace(5, 10, 501)
 
 
 def figures(capsys, *argv):
-    assert main(list(argv)) == 0
-    lines = capsys.readouterr().out.splitlines()
-    pairs = [line.split(" = ") for line in lines]
-    return [(name, value if name in ("worst_pm", "note") else float(value)) for name, value in pairs]
-
-
-def run(*argv):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "bqmeas", *argv], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return printed(capsys, *argv, text=("worst_pm", "note"))
 
 
 # SYNTHETIC LOOP

@@ -1,17 +1,12 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bqmeas.cli import main
 from bqmeas.table import write_table
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from helpers import CASES, printed, run
+
 
 ALPHA = 2.25
 FC_A = 1 / (2 * math.pi * 1.5e3 * 2e-12)  # R1 = R2 = 1.5 kOhm, C1 = C2 = 2 pF
@@ -28,17 +23,7 @@ def filter_response(frequency, centre):
     return bandpass(frequency, centre, gain=ALPHA ** 2 / 2) ** 2
 
 
-def figures(capsys, *argv):
-    assert main(list(argv)) == 0
-    lines = capsys.readouterr().out.splitlines()
-    pairs = [line.split(" = ") for line in lines]
-    return [(name, float(value)) for name, value in pairs]
-
-
-def run(*argv):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "bqmeas", *argv], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+figures = printed
 
 
 @pytest.fixture

@@ -1,31 +1,18 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bqmeas.cli import main
+
 from bqmeas.table import write_table
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from helpers import CASES, printed, run
+
 FREQUENCY = 53.1e6
 
 
-def figures(capsys, *argv):
-    assert main(list(argv)) == 0
-    lines = capsys.readouterr().out.splitlines()
-    pairs = [line.split(" = ") for line in lines]
-    return [(name, float(value)) for name, value in pairs]
-
-
-def run(*argv):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "bqmeas", *argv], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+figures = printed
 
 
 def distorted(time, amplitudes, offset=40e-6):

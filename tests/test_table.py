@@ -1,27 +1,20 @@
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bqmeas.table import MeasureError, read_table, write_table
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from helpers import ROOT, CASES, run
+
 
 GOOD = """ frequency       ha              ha              hb              hb              mag
  1.00000000e+06  9.99960523e-01 -6.28293727e-03  1.0e-01  2.0e-02  3.0
  2.00000000e+06  9.0e-01 -1.0e-02  2.0e-01  3.0e-02  4.0
  4.00000000e+06  8.0e-01 -2.0e-02  3.0e-01  4.0e-02  5.0
 """
-
-
-def run(*argv, cwd=ROOT):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "bqmeas", *argv], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=60)
 
 
 # READING
