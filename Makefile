@@ -8,7 +8,7 @@ SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
 TT_BENCHES := ac noise thd supply function stability headroom
 BLOCK_BENCHES := ccii_block capbank_ron vcm_check
 
-.PHONY: all test signoff tt blocks clean $(BLOCK_BENCHES)
+.PHONY: all test signoff tt blocks plots clean $(BLOCK_BENCHES)
 
 all: netlists
 
@@ -33,6 +33,12 @@ $(BLOCK_BENCHES): netlists
 	@rm -rf build/bench/$@ && mkdir -p build/bench/$@
 	cd build/bench/$@ && ngspice -b ../../../benches/$@.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@sh benches/$@.post build/bench/$@ | tee build/bench/$@/result.txt
+
+# the response plot of the README, from the ac bench at tt
+plots: netlists
+	signoff sim signoff/wispbq.toml ac --corner tt
+	PYTHONPATH=. python3 doc/plot_response.py build/signoff/wispbq.sim.ac/spec/ac/tt doc/response_tt.png \
+	    "signoff sim signoff/wispbq.toml ac --corner tt, schematic, $$(date +%F)"
 
 clean:
 	rm -rf build

@@ -61,6 +61,10 @@ at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.9
 | idd_mismatch, 30 samples | at most 2.2 mA | 1.97 to 2.12 | |
 | model | within 0.5 dB | not built yet | |
 
+![Current gain of the whole filter at tt in both ranges](doc/response_tt.png)
+
+The plot is written by `make plots` (doc/plot_response.py) from the ac bench at tt; its title names the run.
+
 The one biquad alone, loaded by the next biquad's input (`signoff run signoff/biquad.toml`, schematic), has
 fc_a of 58.4 MHz at tt and 46.7 MHz at ss_cold.
 
