@@ -3,7 +3,6 @@
 .DEFAULT_GOAL := all
 include mk/xschem.mk
 
-SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
 TT_BENCHES := ac noise thd supply function stability headroom
 BLOCK_BENCHES := ccii_block capbank_ron vcm_check

@@ -15,10 +15,7 @@ itest 0 xbank.p1 dc 0 ac 1
 
 .control
 set num_threads=1
-op
-ac lin 1 53.1e6 53.1e6
-* the test current sees the switch in parallel with C1B to A; at DC only the switch
-let r_dc = v(xbank.p1)
+* at 1 kHz C1B is open, so the test current sees the switch alone
 ac lin 1 1e3 1e3
 let ron = mag(v(xbank.p1))
 print ron

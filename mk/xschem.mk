@@ -1,7 +1,7 @@
 # XSCHEM NETLISTS
 XSCHEM_CELLS := ccii capbank bias
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
-XSCHEM_RUN := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_subckt 1'
+XSCHEM_RUN := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: netlists
 netlists: $(XSCHEM_NETLISTS) build/xschem/cells.spice
