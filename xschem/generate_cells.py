@@ -260,6 +260,11 @@ def capbank():
     sheet.reason(660, 795, "As N1, for C2B.")
     sheet.fet("pfet_01v8", "P2", 980, 820, "p2", "off", "VSS", "VDD", 2, 0.15, 1)
     sheet.reason(1160, 795, "As P1, for C2B.")
+    sheet.fet("nfet_01v8", "K1", 480, 1000, "p1", "VDD", "VSS", "VSS", 0.42, 10)
+    sheet.reason(660, 975, "Keeps the bottom plate of C1B at VSS in range A, so the change to B moves no charge. "
+                 "Long, so its resistance (about 100 kOhm) stays far above that of C1B at fc.")
+    sheet.fet("nfet_01v8", "K2", 980, 1000, "p2", "VDD", "VSS", "VSS", 0.42, 10)
+    sheet.reason(1160, 975, "As K1, for C2B.")
 
     sheet.title(1600, 500, "RANGE BUFFER")
     sheet.fet("pfet_01v8", "I1P", 1680, 640, "off", "RANGE", "VDD", "VDD", 1, 0.15)
