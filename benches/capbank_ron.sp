@@ -1,8 +1,5 @@
-* capbank_ron: on-resistance of a bottom-plate switch in range B at ss, -40 C, 1.62 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include ../build/xschem/cells.spice
-.temp -40
-.param vdd=1.62
+* capbank_ron: on-resistance of a bottom-plate switch in range B
+.param vdd=1.8
 
 vdd vdd 0 {vdd}
 vrng rng 0 {vdd}
@@ -17,7 +14,7 @@ itest 0 xbank.p1 dc 0 ac 1
 set num_threads=1
 * at 1 kHz C1B is open, so the test current sees the switch alone
 ac lin 1 1e3 1e3
-let ron = mag(v(xbank.p1))
-print ron
+let ron_ohm = mag(v(xbank.p1))
+print ron_ohm
 .endc
 .end

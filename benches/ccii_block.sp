@@ -1,6 +1,4 @@
 * ccii_block: the conveyor alone in its two positions at 53.1 MHz and 5 fc
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/cells.spice
 .param vdd=1.8
 
 * SUPPLY AND BIAS (10 uA out of each bias pin, as the bias mirror takes it)

@@ -1,24 +1,24 @@
-* vcm_check: range A with VCM through 10 Ohm (x_a) and from an ideal source (x_b)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/cells.spice
+* vcm_check: the whole filter in both ranges with VCM through rvcm
 .include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
+.param rvcm=10
 
 * SUPPLY, REFERENCES
+* ngspice refuses a resistor of zero, so 0 Ohm is taken as 1 uOhm
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vcma vcmsa 0 {vdd/2}
-rcma vcmsa vcma 10
+rcma vcmsa vcma {max(rvcm, 1e-6)}
 vcmb vcmsb 0 {vdd/2}
-rcmb vcmsb vcmb 1e-6
+rcmb vcmsb vcmb {max(rvcm, 1e-6)}
 irefa 0 irefa 25u
 rrefa irefa 0 1meg
 irefb 0 irefb 25u
 rrefb irefb 0 1meg
 vrngl rngsa 0 0
 rrnga rngsa rnga 1k
-vrngh rngsb 0 0
+vrngh rngsb 0 {vdd}
 rrngb rngsb rngb 1k
 
 * RANGE A
@@ -30,7 +30,7 @@ cla outa mid 0.2p
 vsa outa la 0
 rla la mid 200
 
-* RANGE A, IDEAL VCM
+* RANGE B
 iinb mid inb dc 0 ac 1
 rsb inb mid 50k
 csb inb mid 0.2p
@@ -48,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata ac.txt ha hb
-let ripple_mv_per_ua = 1e3*1e-6*mag(v(vcma))
-meas ac vcm_ripple_mv_per_ua max ripple_mv_per_ua
+let ripple_a_mv_per_ua = 1e3*1e-6*mag(v(vcma))
+meas ac vcm_ripple_a_mv_per_ua max ripple_a_mv_per_ua
 .endc
 .end

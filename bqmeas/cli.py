@@ -1,4 +1,5 @@
 import argparse
+import datetime
 import math
 import os
 import re
@@ -7,6 +8,7 @@ from pathlib import Path
 
 from .headroom import headroom
 from .loop import check_injection, loop_gain, margins
+from .records import corner_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
 from .table import MeasureError, read_table
@@ -53,7 +55,7 @@ def load(args, file, scale=True):
 def run_response(args):
     table = load(args, args.file)
     frequency = table.expect_scale("frequency")
-    figures, suffixes = [], set()
+    figures, suffixes, centres = [], set(), {}
     for text in args.vector:
         name, suffix = vector_suffix(text)
         if suffix in suffixes:
@@ -66,6 +68,17 @@ def run_response(args):
             raise MeasureError(f"{table.path}, {name}: {error}") from None
         figures += [(f"fc_{suffix}_mhz", centre / 1e6), (f"gain_{suffix}_db", gain),
                     (f"atten_{suffix}_db", attenuation)]
+        centres[suffix] = centre
+
+    # fc of one vector against another's, in percent of the reference
+    for text in args.error or []:
+        suffix, colon, reference = text.partition(":")
+        if not colon or suffix == reference:
+            raise MeasureError(f"--error '{text}' must be SUFFIX:REFERENCE, two different suffixes")
+        for name in (suffix, reference):
+            if name not in centres:
+                raise MeasureError(f"--error '{text}': no --vector has the suffix '{name}'")
+        figures.append((f"fc_{suffix}_error_pct", 100 * (centres[suffix] / centres[reference] - 1)))
     return figures
 
 
@@ -156,6 +169,22 @@ def run_headroom(args):
     return figures
 
 
+def run_records(args):
+    if args.command == "corners":
+        rows = corner_table(args.log, args.bench, args.corner, args.figure or (), args.relative_to or "")
+    else:
+        rows = spread_table(args.log, args.bench, args.corner)
+    date = args.date or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    text = [f"# {args.title}, from `{args.run_command}` on {date}", ""]
+    for note in args.note or []:
+        text += [note, ""]
+    text += rows
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text) + "\n")
+    return []
+
+
 # ARGUMENTS
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m bqmeas",
@@ -168,6 +197,8 @@ def parser():
     command = commands.add_parser("response", parents=[common], help="fc, peak gain and 5 fc attenuation")
     command.add_argument("file")
     command.add_argument("--vector", action="append", required=True, metavar="NAME:SUFFIX")
+    command.add_argument("--error", action="append", metavar="SUFFIX:REFERENCE",
+                         help="print fc_SUFFIX_error_pct, fc against the reference's")
     command.set_defaults(run=run_response)
 
     command = commands.add_parser("noise", parents=[common], help="input-referred noise at fc")
@@ -205,6 +236,24 @@ def parser():
     command.add_argument("--limit-db", type=positive, required=True)
     command.add_argument("--margin-v", type=finite, required=True)
     command.set_defaults(run=run_headroom)
+
+    for name, help in (("corners", "markdown table of what signoff sim printed, a corner a column"),
+                       ("spread", "markdown table of the mismatch spread that signoff sim printed")):
+        command = commands.add_parser(name, help=help)
+        command.add_argument("log", help="the output of signoff sim")
+        command.add_argument("--bench", action="append", required=True)
+        command.add_argument("--corner", action="append", required=True)
+        command.add_argument("--title", required=True)
+        command.add_argument("--run", dest="run_command", required=True, metavar="COMMAND",
+                             help="the command that made the log, named in the heading")
+        command.add_argument("--note", action="append", help="a paragraph under the heading")
+        command.add_argument("--out", required=True)
+        command.add_argument("--date", help="default today, UTC")
+        if name == "corners":
+            command.add_argument("--figure", action="append", help="only these figures, in this order")
+            command.add_argument("--relative-to", metavar="NAME=VALUE",
+                                 help="add rows of the change from this sweep point, in percent")
+        command.set_defaults(run=run_records)
     return top
 
 

@@ -1,0 +1,109 @@
+# RECORDS OUTSIDE CI
+
+RECORDS_CONFIG := crossings/crossings.toml
+RECORDS_SIM := signoff sim $(RECORDS_CONFIG) --schematic -j 2
+CROSSINGS := ss_cold ss_cold_1v62_rclow tt_cold_1v80_rclow ff_cold_1v98_rclow ff_hot_1v62_rclow \
+    ss_hot_1v62_rchigh ff_hot_1v98_rchigh
+CROSSINGS_BENCHES := ccii_block capbank_ron bias_block biquad_ac ac ideal
+RECORD_BENCHES := ccii_block capbank_ron bias_block
+REFERENCE := build/reference/biquad_ideal.spice build/reference/wispbq_ideal.spice
+comma := ,
+space := $(subst ,, )
+CROSSING_LIST := $(subst $(space),$(comma),$(CROSSINGS))
+THREE_CORNERS := tt$(comma)ss_cold$(comma)ff_hot
+
+# signoff sim exits 1 for a missed row as well as for a failed bench, so a status of 1 lets the log
+# through to bqmeas, which stops on every run that failed or printed nothing. Any other status stops here.
+define records_sim
+$(RECORDS_SIM) $(2) >> $(1) 2>&1; status=$$?; \
+    if [ $$status -gt 1 ]; then tail -n 20 $(1); echo "signoff sim exited with $$status" >&2; exit 1; fi
+endef
+
+.PHONY: reference ideal crossings vcm_sweep vcm_check mismatch_corners conveyor_corners $(RECORD_BENCHES)
+
+# The Makefile's plain-ngspice rule for the block benches is emptied here, because the decks take
+# their models, temperature and supply from signoff now.
+override BLOCK_BENCHES :=
+blocks: $(RECORD_BENCHES) vcm_check
+
+# IDEAL-CONVEYOR REFERENCE
+reference: $(REFERENCE)
+
+# Both copies are made from the IP's netlists, so they cannot drift from them. The counts stop a
+# renamed cell from leaving transistor conveyors in the reference.
+build/reference/biquad_ideal.spice: spice/biquad.spice
+	@mkdir -p $(@D)
+	sed -e '1s|.*|* biquad_ideal: spice/biquad.spice with ideal conveyors, made by mk/records.mk|' \
+	    -e 's/^\.subckt biquad /.subckt biquad_ideal /' -e '/^[xX]/s/ ccii\b/ ccii_ideal/' $< > $@
+	@test "$$(grep -c '^[xX].* ccii\b' $<)" -eq "$$(grep -c '^[xX].* ccii_ideal\b' $@)" \
+	    -a "$$(grep -c '^\.subckt biquad_ideal ' $@)" -eq 1 || { rm -f $@; echo "$@: conveyors not all replaced" >&2; exit 1; }
+
+build/reference/wispbq_ideal.spice: spice/wispbq.spice
+	@mkdir -p $(@D)
+	sed -e '1s|.*|* wispbq_ideal: spice/wispbq.spice with ideal conveyors, made by mk/records.mk|' \
+	    -e 's/^\.subckt wispbq /.subckt wispbq_ideal /' -e '/^[xX]/s/ biquad\b/ biquad_ideal/' $< > $@
+	@test "$$(grep -c '^[xX].* biquad\b' $<)" -eq "$$(grep -c '^[xX].* biquad_ideal\b' $@)" \
+	    -a "$$(grep -c '^\.subckt wispbq_ideal ' $@)" -eq 1 || { rm -f $@; echo "$@: biquads not all replaced" >&2; exit 1; }
+
+# BLOCK BENCHES, at tt unless CORNER is given
+CORNER ?= tt
+
+$(RECORD_BENCHES): netlists
+	$(RECORDS_SIM) $@ --corner $(CORNER) --samples 0 --out build/bench/$@
+
+ideal: netlists reference
+	$(RECORDS_SIM) ideal --corner $(CORNER) --samples 0 --out build/bench/ideal
+
+# CROSSINGS
+# Benches run one after the other into one log, and the table is made only once every run has passed.
+crossings: netlists reference
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSINGS_BENCHES); do \
+	    echo "$(RECORDS_SIM) $$bench --corner $(CROSSING_LIST) --samples 0"; \
+	    $(call records_sim,build/crossings/signoff.log,$$bench --corner $(CROSSING_LIST) --samples 0 --out build/crossings/$$bench); \
+	done
+	python3 -m bqmeas corners build/crossings/signoff.log $(CROSSINGS_BENCHES:%=--bench %) $(CROSSINGS:%=--corner %) \
+	    --title "Shortest bench of each block at ss_cold and the crossings" --run "make crossings" \
+	    --note "Each bench was run by \`$(RECORDS_SIM) BENCH --corner $(CROSSING_LIST) --samples 0\`, on the schematic. A crossing is named by process, temperature, supply and passives (rclow for low R and C)." \
+	    --out build/crossings/table.md
+	@cat build/crossings/table.md
+
+# VCM SOURCE IMPEDANCE
+vcm_sweep: netlists
+	@mkdir -p build/records && rm -f build/records/vcm_sweep.log
+	@echo "$(RECORDS_SIM) vcm_check --corner tt,ss_cold,ff_hot --at rvcm=0,2,5,10,20 --samples 0"
+	@$(call records_sim,build/records/vcm_sweep.log,vcm_check --corner $(THREE_CORNERS) --at rvcm=0$(comma)2$(comma)5$(comma)10$(comma)20 --samples 0 --out build/records/vcm_sweep)
+	python3 -m bqmeas corners build/records/vcm_sweep.log --bench vcm_check --corner tt --corner ss_cold --corner ff_hot \
+	    --figure fc_a_mhz --figure fc_b_mhz --relative-to rvcm=0.0 \
+	    --title "Centre frequency against the VCM source impedance" --run "make vcm_sweep" \
+	    --note "From \`$(RECORDS_SIM) vcm_check --corner tt,ss_cold,ff_hot --at rvcm=0,2,5,10,20 --samples 0\`, on the schematic. rvcm is the VCM source impedance in Ohm, and 0 Ohm is taken as 1 uOhm." \
+	    --out build/records/vcm_sweep.md
+	@cat build/records/vcm_sweep.md
+
+vcm_check: vcm_sweep
+
+# MISMATCH AT THE EXTREME CORNERS
+mismatch_corners: netlists
+	@mkdir -p build/records && rm -f build/records/mismatch_corners.log
+	@echo "$(RECORDS_SIM) ac supply --corner ss_cold,ff_hot --samples 30"
+	@$(call records_sim,build/records/mismatch_corners.log,ac supply --corner ss_cold$(comma)ff_hot --samples 30 --out build/records/mismatch_corners)
+	python3 -m bqmeas spread build/records/mismatch_corners.log --bench ac --bench supply --corner ss_cold --corner ff_hot \
+	    --title "Mismatch spread of the ac and supply benches at ss_cold and ff_hot" --run "make mismatch_corners" \
+	    --note "From \`$(RECORDS_SIM) ac supply --corner ss_cold,ff_hot --samples 30\`, on the schematic, with signoff's fixed seeds. Each cell gives the value without mismatch, then the least and greatest of the 30 samples and their standard deviation." \
+	    --out build/records/mismatch_corners.md
+	@cat build/records/mismatch_corners.md
+
+# CONVEYOR AT THE THREE CORNERS
+CONVEYOR_FIGURES := rx_filter_ohm lx_filter_nh rx_input_ohm lx_input_nh alpha_filter_fc alpha_filter_5fc \
+    alpha_input_fc alpha_input_5fc z_idle_filter_ua z_idle_input_ua
+
+conveyor_corners: netlists
+	@mkdir -p build/records && rm -f build/records/conveyor_corners.log
+	@echo "$(RECORDS_SIM) ccii_block --corner tt,ss_cold,ff_hot --samples 0"
+	@$(call records_sim,build/records/conveyor_corners.log,ccii_block --corner $(THREE_CORNERS) --samples 0 --out build/records/conveyor_corners)
+	python3 -m bqmeas corners build/records/conveyor_corners.log --bench ccii_block --corner tt --corner ss_cold --corner ff_hot \
+	    $(CONVEYOR_FIGURES:%=--figure %) \
+	    --title "Conveyor at the three corners" --run "make conveyor_corners" \
+	    --note "From \`$(RECORDS_SIM) ccii_block --corner tt,ss_cold,ff_hot --samples 0\`, on the schematic. R_x and L_x are taken at 53.1 MHz, alpha at 53.1 MHz and 5 fc, and the Z idle current leaves Z into a short to VCM." \
+	    --out build/records/conveyor_corners.md
+	@cat build/records/conveyor_corners.md

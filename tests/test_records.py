@@ -1,0 +1,143 @@
+import math
+
+import numpy as np
+import pytest
+
+from bqmeas.table import write_table
+
+from helpers import CASES, printed, run
+from test_response import FC_A, FC_B, filter_response
+
+
+def table_rows(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("| ") and not line.startswith("| Figure"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def corners(tmp_path, log, *arguments):
+    out = tmp_path / "table.md"
+    result = run("corners", str(CASES / log), *arguments, "--title", "Test", "--run", "make test",
+                 "--date", "2026-01-02", "--out", str(out))
+    return result, out
+
+
+# FC AGAINST A REFERENCE
+def test_fc_error_against_reference(capsys, tmp_path):
+    frequency = np.logspace(6, 9, 301)
+    write_table(tmp_path / "ideal.dat", "frequency", frequency,
+                {"ha": filter_response(frequency, FC_A), "hb": filter_response(frequency, FC_B)})
+    result = dict(printed(capsys, "response", "ideal.dat", "--vector", "ha:a", "--vector", "hb:b",
+                          "--error", "a:b", "--error", "b:a", "--dir", str(tmp_path)))
+    assert result["fc_a_error_pct"] == pytest.approx(100, abs=0.05)
+    assert result["fc_b_error_pct"] == pytest.approx(-50, abs=0.05)
+
+
+@pytest.mark.parametrize("error", ["a:c", "a:a", "a", "c:a"])
+def test_fc_error_needs_two_vectors(tmp_path, error):
+    frequency = np.logspace(6, 9, 301)
+    write_table(tmp_path / "ideal.dat", "frequency", frequency,
+                {"ha": filter_response(frequency, FC_A), "hb": filter_response(frequency, FC_B)})
+    result = run("response", "ideal.dat", "--vector", "ha:a", "--vector", "hb:b", "--error", error,
+                 "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "--error" in result.stderr
+    assert result.stdout == ""
+
+
+# TABLE OF CORNERS
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_corner_columns(tmp_path, order):
+    arguments = ["--bench", "ccii_block", "--bench", "capbank_ron"]
+    for corner in order:
+        arguments += ["--corner", corner]
+    result, out = corners(tmp_path, "records_corners.log", *arguments)
+    assert result.returncode == 0, result.stderr
+    values = {"tt": {"ccii_block.rx_filter_ohm": "212.76", "ccii_block.z_idle_filter_ua": "-0.17044",
+                     "ccii_block.worst": "source", "capbank_ron.ron_ohm": "91.565"},
+              "ss_cold": {"ccii_block.rx_filter_ohm": "305.1", "ccii_block.z_idle_filter_ua": "0.4521",
+                          "ccii_block.worst": "input", "capbank_ron.ron_ohm": "140.2"}}
+    rows = table_rows(out)
+    for figure in values["tt"]:
+        assert rows[figure] == [values[corner][figure] for corner in order]
+    assert f"| Figure | {order[0]} | {order[1]} |" in out.read_text()
+    assert out.read_text().startswith("# Test, from `make test` on 2026-01-02\n")
+
+
+def test_chosen_figures_in_order(tmp_path):
+    result, out = corners(tmp_path, "records_corners.log", "--bench", "ccii_block", "--corner", "tt",
+                          "--figure", "lx_filter_nh", "--figure", "rx_filter_ohm")
+    assert result.returncode == 0, result.stderr
+    assert list(table_rows(out)) == ["ccii_block.lx_filter_nh", "ccii_block.rx_filter_ohm"]
+
+
+def test_change_from_reference_point(tmp_path):
+    result, out = corners(tmp_path, "records_sweep.log", "--bench", "vcm_check", "--corner", "tt",
+                          "--corner", "ff_hot", "--relative-to", "rvcm=0.0")
+    assert result.returncode == 0, result.stderr
+    rows = table_rows(out)
+    assert rows["vcm_check.fc_a_mhz at rvcm=10.0"] == ["55", "54"]
+    assert rows["vcm_check.fc_a_mhz at rvcm=10.0, change from rvcm=0.0, %"] == ["+10.00", "-10.00"]
+    assert rows["vcm_check.fc_b_mhz at rvcm=10.0, change from rvcm=0.0, %"] == ["-4.00", "+10.00"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--bench", "ccii_block", "--corner", "ff_hot"], "no result of ccii_block at ff_hot"),
+    (["--bench", "ideal", "--corner", "tt"], "no result of ideal at tt"),
+    (["--bench", "ccii_block", "--corner", "tt", "--figure", "lx_input_nh"], "printed no lx_input_nh"),
+])
+def test_missing_result_fails(tmp_path, arguments, message):
+    result, out = corners(tmp_path, "records_corners.log", *arguments)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_failed_run_fails(tmp_path):
+    log = tmp_path / "signoff.log"
+    log.write_text((CASES / "records_corners.log").read_text().replace(
+        "capbank_ron ss_cold: ron_ohm=140.2",
+        "capbank_ron ss_cold: ngspice: vector ron is not available; see run.log"))
+    out = tmp_path / "table.md"
+    result = run("corners", str(log), "--bench", "capbank_ron", "--corner", "tt", "--corner", "ss_cold",
+                 "--title", "Test", "--run", "make test", "--out", str(out))
+    assert result.returncode != 0
+    assert "capbank_ron at ss_cold failed" in result.stderr
+    assert not out.exists()
+
+
+def test_missing_log_fails(tmp_path):
+    result = run("corners", str(tmp_path / "none.log"), "--bench", "ac", "--corner", "tt",
+                 "--title", "Test", "--run", "make test", "--out", str(tmp_path / "table.md"))
+    assert result.returncode != 0
+    assert "cannot be read" in result.stderr
+
+
+# MISMATCH SPREAD
+def test_spread_cells(tmp_path):
+    out = tmp_path / "spread.md"
+    result = run("spread", str(CASES / "records_mismatch.log"), "--bench", "ac", "--corner", "ff_hot",
+                 "--corner", "ss_cold", "--title", "Test", "--run", "make test", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    rows = table_rows(out)
+    assert rows["ac.fc_a_mhz"] == ["58.3 (57.9 to 59.1, sigma 0.31)", "45.2 (44.1 to 46.3, sigma 0.52)"]
+    assert rows["ac.gain_a_db"] == ["14.6 (-14.9 to -14.2, sigma 0.2)", "16.5 (16.1 to 16.9, sigma 0.18)"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ac ff_hot mismatch: fc_a_mhz=57.9..59.1(sigma 0.31), ", "ac ff_hot mismatch: ", "printed no fc_a_mhz"),
+    ("57.9..59.1(sigma 0.31)", "57.9 to 59.1", "does not parse"),
+    ("ac ss_cold mismatch", "ac tt mismatch", "no mismatch result of ac at ss_cold"),
+])
+def test_spread_garbled_fails(tmp_path, old, new, message):
+    log = tmp_path / "signoff.log"
+    text = (CASES / "records_mismatch.log").read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    result = run("spread", str(log), "--bench", "ac", "--corner", "ss_cold", "--corner", "ff_hot",
+                 "--title", "Test", "--run", "make test", "--out", str(tmp_path / "spread.md"))
+    assert result.returncode != 0
+    assert message in result.stderr
