@@ -237,9 +237,9 @@ def parser():
     command.add_argument("--margin-v", type=finite, required=True)
     command.set_defaults(run=run_headroom)
 
-    for name, help in (("corners", "markdown table of what signoff sim printed, a corner a column"),
-                       ("spread", "markdown table of the mismatch spread that signoff sim printed")):
-        command = commands.add_parser(name, help=help)
+    for name, summary in (("corners", "markdown table of what signoff sim printed, a corner a column"),
+                          ("spread", "markdown table of the mismatch spread that signoff sim printed")):
+        command = commands.add_parser(name, help=summary)
         command.add_argument("log", help="the output of signoff sim")
         command.add_argument("--bench", action="append", required=True)
         command.add_argument("--corner", action="append", required=True)

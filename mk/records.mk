@@ -64,7 +64,7 @@ crossings: netlists reference
 	done
 	python3 -m bqmeas corners build/crossings/signoff.log $(CROSSINGS_BENCHES:%=--bench %) $(CROSSINGS:%=--corner %) \
 	    --title "Shortest bench of each block at ss_cold and the crossings" --run "make crossings" \
-	    --note "Each bench was run by \`$(RECORDS_SIM) BENCH --corner $(CROSSING_LIST) --samples 0\`, on the schematic. A crossing is named by process, temperature, supply and passives (rclow for low R and C)." \
+	    --note "Each bench was run by \`$(RECORDS_SIM) BENCH --corner $(CROSSING_LIST) --samples 0\`, on the schematic. ss_cold is ss, -40 C and 1.62 V with high R and C. A crossing is named by process, temperature (cold -40 C, hot 125 C), supply and passives (rclow for low R and C, rchigh for high)." \
 	    --out build/crossings/table.md
 	@cat build/crossings/table.md
 
