@@ -1,21 +1,29 @@
-* function: the whole filter in transient, a tone at each range's centre through a RANGE change
+* function: the whole filter from power-up in range A, through a change to range B and back
 .include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
+.param ramp=100n
+.param tab=2000n      ; the keepers need about ten time constants of 200 ns after power-up
+.param tba=3000n
+.param fa=53.1e6
+.param fb=26.55e6
 
 * SUPPLY, REFERENCES
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
-vcm vcms 0 {vdd/2}
+* Every supply and reference ramps from 0 V, and the run starts with uic, so the bottom plates
+* start where a real power-up leaves them.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vmid mid 0 pwl(0 0 {ramp} {vdd/2})
+vcm vcms 0 pwl(0 0 {ramp} {vdd/2})
 rcm vcms vcm 10
-iref 0 iref 25u
+iref 0 iref pwl(0 0 {ramp} 25u)
 rref iref 0 1meg
-vrng rngs 0 pulse(0 {vdd} 600n 1n 1n 1 2)
+vrng rngs 0 pwl(0 0 {tab} 0 {tab+1n} {vdd} {tba} {vdd} {tba+1n} 0)
 rrng rngs rng 1k
 
 * SOURCE, FILTER, LOAD
-* tone A up to the range change, then tone B; vin senses the source current
-bin mid inx i = time < 600n ? 5u*sin(2*pi*53.1e6*time) : 5u*sin(2*pi*26.55e6*(time - 600n))
+* The tone moves to the centre of each range with its phase kept, so the input itself has no step.
+bin mid inx i = 5u*sin(2*pi*(time < {tab} ? {fa}*time : time < {tba} ? {fa*tab} + {fb}*(time - {tab})
++ : {fa*tab + fb*(tba - tab)} + {fa}*(time - {tba})))
 vin inx in 0
 rs in mid 50k
 cs in mid 0.2p
@@ -26,12 +34,26 @@ rl l mid 200
 
 .control
 set num_threads=1
-tran 0.2n 1500n 0 0.2n
+save vs#branch vin#branch rng xdut.xbq1.xbank.p1 xdut.xbq1.xbank.p2 xdut.xbq2.xbank.p1 xdut.xbq2.xbank.p2
+tran 0.2n 4000n 0 0.2n uic
+
+* BOTTOM PLATES BEFORE THE FIRST CHANGE
+* mean over the last four periods of the tone in range A
+let p11 = 1e3*v(xdut.xbq1.xbank.p1)
+let p12 = 1e3*v(xdut.xbq1.xbank.p2)
+let p21 = 1e3*v(xdut.xbq2.xbank.p1)
+let p22 = 1e3*v(xdut.xbq2.xbank.p2)
+meas tran plate1_c1b_mv avg p11 from=1924.67n to=2000n
+meas tran plate1_c2b_mv avg p12 from=1924.67n to=2000n
+meas tran plate2_c1b_mv avg p21 from=1924.67n to=2000n
+meas tran plate2_c2b_mv avg p22 from=1924.67n to=2000n
+
 let iout = i(vs)
 let isrc = i(vin)
+let range = v(rng)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata function.txt iout isrc
+wrdata function.txt iout isrc range
 .endc
 .end

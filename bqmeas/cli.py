@@ -12,8 +12,10 @@ from .records import corner_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
 from .table import MeasureError, read_table
+from .transient import check_window, edge_before, edges, excursion, recovery, step_response
 
 NAME = re.compile(r"[A-Za-z0-9_]+")
+DIRECTION = {"rise": 1, "fall": -1}
 
 
 def finite(text):
@@ -185,6 +187,42 @@ def run_records(args):
     return []
 
 
+def run_change(args):
+    suffix = figure_name(args.name, "--name")
+    table = load(args, args.file)
+    time = table.expect_scale("time")
+    output = table.real(args.out)
+    control = table.real(args.range)
+    start, stop = args.settled
+    check_window(time, start, stop, "settled")
+    try:
+        change = edge_before(time, control, start, DIRECTION[args.edge], args.range)
+        late = [at for at, _ in edges(time, control) if start < at <= stop]
+        if late:
+            raise MeasureError(f"{args.range} has an edge at {late[0]:g} s, inside the settled window")
+        beyond = excursion(time, output, change, start, stop)
+        settle = recovery(time, output, args.freq, change, start, stop, args.limit_db)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}, {args.out}: {error}") from None
+    return [(f"excursion_{suffix}_ua", beyond * 1e6), (f"recovery_{suffix}_ns", settle * 1e9)]
+
+
+def run_step(args):
+    suffix = figure_name(args.name, "--name")
+    table = load(args, args.file)
+    time = table.expect_scale("time")
+    output = table.real(args.out)
+    source = table.real(args.source)
+    start, stop = args.final
+    check_window(time, start, stop, "final")
+    try:
+        step = edge_before(time, source, start, DIRECTION[args.edge], args.source)
+        overshoot, settle = step_response(time, output, step, start, stop, args.band)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}, {args.out}: {error}") from None
+    return [(f"overshoot_{suffix}_pct", overshoot), (f"settling_{suffix}_ns", settle * 1e9)]
+
+
 # ARGUMENTS
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m bqmeas",
@@ -254,6 +292,28 @@ def parser():
             command.add_argument("--relative-to", metavar="NAME=VALUE",
                                  help="add rows of the change from this sweep point, in percent")
         command.set_defaults(run=run_records)
+
+    command = commands.add_parser("change", parents=[common],
+                                  help="excursion and recovery of a tone after a RANGE change")
+    command.add_argument("file")
+    command.add_argument("--out", required=True, metavar="NAME")
+    command.add_argument("--range", required=True, metavar="NAME")
+    command.add_argument("--edge", choices=sorted(DIRECTION), required=True)
+    command.add_argument("--freq", type=positive, required=True)
+    command.add_argument("--settled", type=finite, nargs=2, required=True, metavar=("T0", "T1"))
+    command.add_argument("--limit-db", type=positive, required=True)
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=run_change)
+
+    command = commands.add_parser("step", parents=[common], help="overshoot and settling of a step response")
+    command.add_argument("file")
+    command.add_argument("--out", required=True, metavar="NAME")
+    command.add_argument("--in", dest="source", required=True, metavar="NAME")
+    command.add_argument("--edge", choices=sorted(DIRECTION), required=True)
+    command.add_argument("--final", type=finite, nargs=2, required=True, metavar=("T0", "T1"))
+    command.add_argument("--band", type=positive, required=True)
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=run_step)
     return top
 
 
