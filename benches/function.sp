@@ -4,9 +4,11 @@
 .param vdd=1.8
 .param ramp=100n
 .param tab=2000n      ; the keepers need about ten time constants of 200 ns after power-up
-.param tba=3000n
+.param tba=3000n      ; the post settles each range over the 400 ns before a change or the end
 .param fa=53.1e6
 .param fb=26.55e6
+.csparam tab={tab}
+.csparam plates={tab - 4/fa}
 
 * SUPPLY, REFERENCES
 * Every supply and reference ramps from 0 V, and the run starts with uic, so the bottom plates
@@ -43,10 +45,10 @@ let p11 = 1e3*v(xdut.xbq1.xbank.p1)
 let p12 = 1e3*v(xdut.xbq1.xbank.p2)
 let p21 = 1e3*v(xdut.xbq2.xbank.p1)
 let p22 = 1e3*v(xdut.xbq2.xbank.p2)
-meas tran plate1_c1b_mv avg p11 from=1924.67n to=2000n
-meas tran plate1_c2b_mv avg p12 from=1924.67n to=2000n
-meas tran plate2_c1b_mv avg p21 from=1924.67n to=2000n
-meas tran plate2_c2b_mv avg p22 from=1924.67n to=2000n
+meas tran plate1_c1b_mv avg p11 from=$&plates to=$&tab
+meas tran plate1_c2b_mv avg p12 from=$&plates to=$&tab
+meas tran plate2_c1b_mv avg p21 from=$&plates to=$&tab
+meas tran plate2_c2b_mv avg p22 from=$&plates to=$&tab
 
 let iout = i(vs)
 let isrc = i(vin)
