@@ -52,6 +52,8 @@ rlb outb mid 200
 .control
 set num_threads=1
 save vina#branch vma#branch vinb#branch vmb#branch
+* The bottom-plate keepers leave a tail of about 200 ns in range A, so the post takes the final value
+* 1 us after the step.
 tran 0.1n 1200n 0 0.2n
 let ina = i(vina)
 let ia = i(vma)

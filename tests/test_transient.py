@@ -62,15 +62,13 @@ def test_recovery_without_a_transient(capsys, tmp_path):
 
 @pytest.mark.parametrize("up, down", [(300e-6, -100e-6), (100e-6, -300e-6)])
 def test_excursion_takes_the_worse_side(capsys, tmp_path, up, down):
-    # Each spike sits on a zero crossing of tone B, so the peak is the offset plus the spike, and the
-    # settled band reaches 28.3 uA above and below the 2 uA offset (tone plus its second harmonic).
+    # Each spike sits on a zero crossing of tone B, so the output peaks at the 2 uA offset plus the spike,
+    # while the settled tone reaches 28 uA either side of the offset.
     crossing = CHANGE + (math.ceil(FA * CHANGE) - FA * CHANGE + 4) / FB
     change_run(tmp_path / "tran.dat", lambda late: np.ones_like(late),
                spikes=[(crossing, up), (crossing + 2 / FB, down)])
     result = dict(printed(capsys, *change(tmp_path)))
-    band = max(abs(28e-6 * math.sin(2 * math.pi * x) + 0.3e-6 * math.sin(4 * math.pi * x))
-               for x in np.linspace(0, 1, 100001))
-    assert result["excursion_ab_ua"] == pytest.approx((300e-6 - band) * 1e6, abs=1)
+    assert result["excursion_ab_ua"] == pytest.approx(300 - 28, abs=1)
 
 
 def test_excursion_inside_the_band_is_negative(capsys, tmp_path):
@@ -79,7 +77,7 @@ def test_excursion_inside_the_band_is_negative(capsys, tmp_path):
     assert -1 < result["excursion_ab_ua"] < 0
 
 
-def test_ngspice_like_output_with_figure_names(capsys, tmp_path):
+def test_change_figure_names(capsys, tmp_path):
     change_run(tmp_path / "tran.dat", lambda late: 1 + np.exp(-late / 30e-9))
     result = printed(capsys, *change(tmp_path))
     assert [name for name, _ in result] == ["excursion_ab_ua", "recovery_ab_ns"]
