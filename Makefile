@@ -3,6 +3,7 @@
 .DEFAULT_GOAL := all
 include mk/xschem.mk
 include mk/records.mk
+include mk/layout.mk
 
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
 TT_BENCHES := ac noise thd supply function stability headroom
