@@ -1,5 +1,5 @@
-* biquad_ac: one biquad in range A, loaded by the input of the next biquad
-.include ../spice/biquad.spice
+* biquad_ac: one extracted biquad in range A, loaded by the input of the next biquad
+* signoff supplies the biquad, drawn and extracted
 .include ../build/xschem/bias.sub.spice
 .param vdd=1.8
 

@@ -70,7 +70,7 @@ proc um {v} { return [format %.3fum $v] }
 
 proc rect {layer x1 y1 x2 y2} {
     if {$::pass == 1} return
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     paint $layer
 }
 
@@ -272,7 +272,7 @@ proc ring_of {cell} {
 
 proc place {cell x y} {
     if {$::pass == 1} return
-    box [um $x] [um $y] [um $x] [um $y]
+    box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
 }
 
@@ -567,8 +567,8 @@ proc conveyor {side ybot prefix pins} {
         [plain $ccii XPXC0 [units ccii PXC] [{*}$net X] [{*}$net px] [{*}$net vpc]] \
         [plain $ccii XPZC0 [units ccii PZC] [{*}$net Z] [{*}$net pz] [{*}$net vpc]]]]
     # sources PX and PZ, 4 against 9, dummy at each end
-    set y [mosrow $side $y [list \
-        [cc_row $ccii XPX0 ZZXZZXZXZZXZZ [{*}$net px] [{*}$net pz] [{*}$net g] VDD [units ccii PX] [units ccii PZ]]]]
+    set mirror [cc_row $ccii XPX0 ZZXZZXZXZZXZZ [{*}$net px] [{*}$net pz] [{*}$net g] VDD [units ccii PX] [units ccii PZ]]
+    set y [mosrow $side $y [list $mirror]]
     # compensation and cascode bias capacitors
     set cpc [dict get $ccii XCPC]
     set cc [dict get $ccii XCC]
@@ -695,7 +695,7 @@ foreach name {IN OUT XI XSI XF XSF VCM RANGE IBP1 IBX1 IBP2 IBX2 VDD VSS} {
     set x [dict get $trunk($side) $name]
     lassign [dict get $span($side) $name] lo hi
     set y [expr {($lo + $hi) / 2.0}]
-    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
     label $name c metal2
     port make [incr index]
 }
