@@ -1,6 +1,3 @@
-# Magic script for the biquad: kit device generators, painted wires and vias.
-# Run from the project root; it writes build/mag/biquad.mag and the device cells.
-
 set root [pwd]
 set out [file join $root build mag]
 file mkdir $out
@@ -115,7 +112,7 @@ proc vstub {layer x y1 y2} {
 # TRACKS AND TRUNKS
 # A track is a horizontal met3 wire of one net in a band. It runs on to the net's trunk, a vertical
 # met2 wire in the channel of its side. Each side has its own channel, so tracks of the two sides
-# never meet; nets of both sides are joined by met3 wires above all rows.
+# never meet. Nets of both sides are joined by met3 wires above or below all rows.
 proc track {side net y xa xb} {
     dict lappend ::tracks($side) $net $y
     if {$::pass == 1} return
@@ -127,15 +124,24 @@ proc track {side net y xa xb} {
     via2_at $tx $y
 }
 
+# A join runs above or below all rows, whichever is nearer to the net's tracks.
 proc assign_trunks {top} {
     set ::joins [dict create]
-    set y [expr {$top + 1.0}]
+    set above [expr {$top + 1.0}]
+    set below -1.0
     foreach net [lsort [dict keys $::tracks(L)]] {
         if {![dict exists $::tracks(R) $net]} continue
+        set ys [concat [dict get $::tracks(L) $net] [dict get $::tracks(R) $net]]
+        if {$top - [tcl::mathfunc::max {*}$ys] < [tcl::mathfunc::min {*}$ys]} {
+            set y $above
+            set above [expr {$above + $::pitch}]
+        } else {
+            set y $below
+            set below [expr {$below - $::pitch}]
+        }
         dict set ::joins $net $y
         dict lappend ::tracks(L) $net $y
         dict lappend ::tracks(R) $net $y
-        set y [expr {$y + $::pitch}]
     }
     set x0 0.0
     foreach side {L R} {
@@ -277,8 +283,10 @@ proc place {cell x y} {
 }
 
 # MOS ROW
-# Each device is {model w l strips gates}: one net a source or drain strip, one a finger
-# ("-" ties a dummy gate to the ring). Devices stand side by side, their rings overlapping.
+# Each device is {model w l strips gates}, with one net for each source or drain strip and one
+# for each finger ("-" ties a dummy gate to the ring). Drains and sources go up on met2 to the band
+# above, gates down to the band below. Where the kit puts gate contacts on both sides (short L,
+# several fingers), the strips reach met3 buses across the device instead.
 proc mosrow {side ybot devices} {
     set placed {}
     set cursor 0.0
@@ -491,7 +499,7 @@ proc mimrow {side ybot dir caps} {
 
 # CONVEYOR
 # pins maps the ccii pins (Y X XS Z IBP IBX) to biquad nets; other nets get the prefix.
-proc conveyor {side ybot prefix pins} {
+proc conveyor {side ybot prefix pins {caps {}}} {
     set net [list apply {{prefix pins name} {
         if {[dict exists $pins $name]} { return [dict get $pins $name] }
         if {$name in {VDD VSS}} { return $name }
@@ -574,7 +582,7 @@ proc conveyor {side ybot prefix pins} {
     set cc [dict get $ccii XCC]
     return [mimrow $side $y down [list \
         [list [dict get $cpc w] [dict get $cpc l] [{*}$net vpc] VDD] \
-        [list [dict get $cc w] [dict get $cc l] [{*}$net g] VDD]]]
+        [list [dict get $cc w] [dict get $cc l] [{*}$net g] VDD] {*}$caps]]
 }
 
 proc abba {n} {
@@ -612,7 +620,7 @@ proc plain {ccii inst count drain source gate} {
     return [list [dict get $d model] [expr {double([dict get $d w]) / 2.0}] [dict get $d l] $strips $gates]
 }
 
-# one device as the netlist draws it: nf fingers, drain on the odd strips
+# one device as the netlist gives it: nf fingers, drains on the odd strips
 proc single {cells inst net {cell ccii}} {
     if {[dict exists $cells $inst]} { set d [dict get $cells $inst] } else { set d [device $cell $inst] }
     lassign [dict get $d nodes] drain gate source
@@ -623,27 +631,20 @@ proc single {cells inst net {cell ccii}} {
         lappend strips [{*}$net [expr {$k % 2 ? $drain : $source}]]
         if {$k < $nf} { lappend gates [{*}$net $gate] }
     }
-    if {$nf == 1} { set strips [list [{*}$net $drain] [{*}$net $source]] }
     return [list [dict get $d model] [expr {double([dict get $d w]) / $nf}] [dict get $d l] $strips $gates]
 }
 
-# CAPACITOR BANK, LEFT SIDE BELOW THE INPUT CONVEYOR
+# CAPACITOR BANK
 proc bank_net {name} {
     if {$name in {A B RANGE VDD VSS}} { return $name }
     return bank_$name
 }
 
-proc capbank_rows {side ybot} {
-    set net {bank_net}
-    set y $ybot
-    foreach inst {XN1 XN2} {
-        set y [mosrow $side $y [list [single {} $inst $net capbank]]]
-    }
-    set y [mosrow $side $y [list [single {} XP1 $net capbank] [single {} XP2 $net capbank] \
-        [single {} XI1P $net capbank] [single {} XI2P $net capbank]]]
-    set y [mosrow $side $y [list [single {} XK1 $net capbank] [single {} XK2 $net capbank] \
-        [single {} XI1N $net capbank] [single {} XI2N $net capbank]]]
-    return $y
+# one half of the bank: its switch, then p and n rows
+proc bank_rows {side ybot switch prow nrow} {
+    set y [mosrow $side $ybot [list [single {} $switch bank_net capbank]]]
+    set y [mosrow $side $y [lmap inst $prow {single {} $inst bank_net capbank}]]
+    return [mosrow $side $y [lmap inst $nrow {single {} $inst bank_net capbank}]]
 }
 
 proc cap {cell inst net} {
@@ -666,14 +667,15 @@ proc floorplan {} {
     set net {bank_net}
     set bq {apply {{name} { return $name }}}
 
-    # left: bank capacitors, bank switches, input conveyor
-    set y [mimrow L 0.0 up [list [cap biquad xcd $bq] [cap capbank XC1 $net] [cap capbank XC1B $net]]]
-    set y [capbank_rows L $y]
-    set left [conveyor L $y xin {Y VCM X XI XS XSI Z A IBP IBP1 IBX IBX1}]
+    # left: C1 and C1B, their switches and the first inverter, input conveyor with CD above
+    set y [mimrow L 0.0 up [list [cap capbank XC1 $net] [cap capbank XC1B $net]]]
+    set y [bank_rows L $y XN1 {XP1 XI1P} {XK1 XI1N}]
+    set left [conveyor L $y xin {Y VCM X XI XS XSI Z A IBP IBP1 IBX IBX1} [list [cap biquad xcd $bq]]]
 
-    # right: bank capacitors, resistors, filter conveyor
+    # right: C2 and C2B, resistors, their switches and the second inverter, filter conveyor
     set y [mimrow R 0.0 up [list [cap capbank XC2 $net] [cap capbank XC2B $net]]]
     set y [resrow R $y [list [res xr1] [res xr2] [res xrd]]]
+    set y [bank_rows R $y XN2 {XP2 XI2P} {XK2 XI2N}]
     set right [conveyor R $y xfil {Y A X XF XS XSF Z OUT IBP IBP2 IBX IBX2}]
     return [expr {max($left, $right)}]
 }

@@ -24,7 +24,9 @@ build/lvs/biquad.spice: spice/biquad.spice build/xschem/ccii.spice build/xschem/
 
 signoff: layout
 
-# LAYOUT PLOT
+# LAYOUT PLOT, from the GDS that signoff writes of the drawn biquad
 layout_plot: layout
-	klayout -zz -r doc/plot_layout.py -rd mag=build/mag/biquad.mag -rd png=doc/biquad_layout.png \
-	    -rd caption="make layout_plot, $$(date +%F)"
+	signoff extract signoff/biquad.toml biquad
+	klayout -zz -r doc/plot_layout.py -rd gds=build/extracted/biquad.gds -rd png=doc/biquad_layout.png \
+	    -rd caption="biquad, drawn layout: make layout_plot, $$(date +%F)"
+	@test -s doc/biquad_layout.png
