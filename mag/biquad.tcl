@@ -13,6 +13,7 @@ set pitch 0.8        ;# track pitch, met3
 set track_w 0.4
 set stub_w 0.26      ;# met2 stubs from device terminals
 set trunk_w 0.4
+set supply_w 2.0     ;# VDD and VSS trunks, a few mV from end to end
 set slot 0.9         ;# trunk pitch in the channel
 set band_gap 0.6     ;# tracks to a device ring
 set mim_gap 1.7      ;# tracks to a MIM bottom plate, above the 1.34 um rule
@@ -150,25 +151,44 @@ proc assign_trunks {top} {
             lappend spans [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
         }
         set ends {}
-        set ::trunk($side) [dict create]
+        set widths {}
+        set slot_of [dict create]
         set ::span($side) [dict create]
         foreach item [lsort -real -index 1 $spans] {
             lassign $item net lo hi
             set k 0
             while {$k < [llength $ends] && [lindex $ends $k] > $lo - 1.0} { incr k }
-            if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
-            dict set ::trunk($side) $net [expr {$x0 + 0.6 + $k * $::slot}]
+            if {$k == [llength $ends]} {
+                lappend ends $hi
+                lappend widths 0.0
+            } else {
+                lset ends $k $hi
+            }
+            lset widths $k [expr {max([lindex $widths $k], [trunk_width $net])}]
+            dict set slot_of $net $k
             dict set ::span($side) $net [list $lo $hi]
         }
-        set x0 [expr {$x0 + 1.2 + [llength $ends] * $::slot}]
+        set centres {}
+        set x [expr {$x0 + 0.4}]
+        foreach width $widths {
+            lappend centres [expr {$x + $width / 2.0}]
+            set x [expr {$x + $width + $::slot - $::trunk_w}]
+        }
+        set ::trunk($side) [dict create]
+        dict for {net k} $slot_of { dict set ::trunk($side) $net [lindex $centres $k] }
+        set x0 [expr {$x + 0.4}]
     }
     set ::channel $x0
 }
 
+proc trunk_width {net} {
+    return [expr {$net in {VDD VSS} ? $::supply_w : $::trunk_w}]
+}
+
 proc paint_trunks {} {
-    set h [expr {$::trunk_w / 2.0}]
     foreach side {L R} {
         dict for {net x} $::trunk($side) {
+            set h [expr {[trunk_width $net] / 2.0}]
             lassign [dict get $::span($side) $net] lo hi
             rect metal2 [expr {$x - $h}] [expr {$lo - 0.35}] [expr {$x + $h}] [expr {$hi + 0.35}]
         }

@@ -30,3 +30,5 @@ layout_plot: layout
 	klayout -zz -r doc/plot_layout.py -rd gds=build/extracted/biquad.gds -rd png=doc/biquad_layout.png \
 	    -rd caption="biquad, drawn layout: make layout_plot, $$(date +%F)"
 	@test -s doc/biquad_layout.png
+
+all: layout
