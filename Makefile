@@ -6,10 +6,9 @@ include mk/records.mk
 include mk/layout.mk
 
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
-TT_BENCHES := ac noise thd supply function stability headroom
-BLOCK_BENCHES := ccii_block capbank_ron vcm_check
+TT_BENCHES := ac noise thd supply function step stability headroom margins
 
-.PHONY: all test signoff tt blocks plots clean $(BLOCK_BENCHES)
+.PHONY: all test signoff tt plots clean
 
 all: netlists
 
@@ -17,23 +16,15 @@ test:
 	python3 -m pytest -q
 
 # every configuration, whole, as CI runs it
-signoff: netlists
+signoff: netlists layout
 	@for config in $(SIGNOFF_RUNS); do signoff run $$config || exit 1; done
 
 # the whole filter at tt, one bench after the other, with its table
-tt: netlists
+tt: netlists layout
 	@for bench in $(TT_BENCHES); do signoff sim signoff/wispbq.toml $$bench --corner tt || exit 1; done
 	@head -n 2 build/signoff/wispbq.sim.ac/spec/table.md > build/tt_table.md
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/wispbq.sim.$$bench/spec/table.md; done >> build/tt_table.md
 	@echo; cat build/tt_table.md
-
-# block benches outside CI, one run folder each
-blocks: $(BLOCK_BENCHES)
-
-$(BLOCK_BENCHES): netlists
-	@rm -rf build/bench/$@ && mkdir -p build/bench/$@
-	cd build/bench/$@ && ngspice -b ../../../benches/$@.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@sh benches/$@.post build/bench/$@ | tee build/bench/$@/result.txt
 
 # the response plot of the README, from the ac bench at tt
 plots: netlists

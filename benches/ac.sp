@@ -1,5 +1,4 @@
 * ac: response of the whole filter, range A and range B side by side
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 

@@ -44,8 +44,16 @@ foreach k 1 2 3 4 5 6 7 8
   let iout{$k}_ua = 1e6*i(vm$k)
   print iout{$k}_ua
 end
-* VDS - VDSAT of every device, mirror outputs first
-foreach device oc1 o1 oc2 o2 oc3 o3 oc4 o4 oc5 o5 oc6 o6 oc7 o7 oc8 o8 rc r
+* VDS - VDSAT of every device, output cascodes first
+foreach device oc1 oc2 oc3 oc4 oc5 oc6 oc7 oc8
+  let margin = 1e3*(@m.xdut.x{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds_margin_{$device}_mv = margin
+  print vds_margin_{$device}_mv
+  if margin < vds_margin_min_mv
+    let vds_margin_min_mv = margin
+  end
+end
+foreach device o1 o2 o3 o4 o5 o6 o7 o8 rc r
   let margin = 1e3*(@m.xdut.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let vds_margin_{$device}_mv = margin
   print vds_margin_{$device}_mv

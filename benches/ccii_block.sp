@@ -44,7 +44,7 @@ set numdgt=6
 op
 let z_idle_filter_ua = 1e6*i(vzf)
 let z_idle_input_ua = 1e6*i(vzi)
-let gm_ratio = @m.xf.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xf.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_ratio = @m.xf.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xf.xm3.msky130_fd_pr__pfet_01v8[gm]
 let x_idle_ua = 1e6*(@m.xf.xpx0.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xf.xpx1.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xf.xpx2.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xf.xpx3.msky130_fd_pr__pfet_01v8_lvt[id])
 print z_idle_filter_ua z_idle_input_ua x_idle_ua gm_ratio
 

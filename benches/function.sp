@@ -1,5 +1,4 @@
 * function: the whole filter from power-up in range A, through a change to range B and back
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 .param ramp=100n
@@ -36,15 +35,15 @@ rl l mid 200
 
 .control
 set num_threads=1
-save vs#branch vin#branch rng xdut.xbq1.xbank.p1 xdut.xbq1.xbank.p2 xdut.xbq2.xbank.p1 xdut.xbq2.xbank.p2
+save vs#branch vin#branch rng xdut.xbq1.xbank_p1 xdut.xbq1.xbank_p2 xdut.xbq2.xbank_p1 xdut.xbq2.xbank_p2
 tran 0.2n 4000n 0 0.2n uic
 
 * BOTTOM PLATES BEFORE THE FIRST CHANGE
 * mean over the last four periods of the tone in range A
-let p11 = 1e3*v(xdut.xbq1.xbank.p1)
-let p12 = 1e3*v(xdut.xbq1.xbank.p2)
-let p21 = 1e3*v(xdut.xbq2.xbank.p1)
-let p22 = 1e3*v(xdut.xbq2.xbank.p2)
+let p11 = 1e3*v(xdut.xbq1.xbank_p1)
+let p12 = 1e3*v(xdut.xbq1.xbank_p2)
+let p21 = 1e3*v(xdut.xbq2.xbank_p1)
+let p22 = 1e3*v(xdut.xbq2.xbank_p2)
 meas tran plate1_c1b_mv avg p11 from=$&plates to=$&tab
 meas tran plate1_c2b_mv avg p12 from=$&plates to=$&tab
 meas tran plate2_c1b_mv avg p21 from=$&plates to=$&tab

@@ -1,5 +1,4 @@
 * headroom: midband gain and the input stages' V_DS margins as the bench lowers its own supply
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 
@@ -25,30 +24,17 @@ rl l mid 200
 .control
 set num_threads=1
 set numdgt=12
-echo "vdd gain_db margin_v" > headroom.txt
-* the pair and tail of each conveyor, in saturation by margin_v
+echo "vdd gain_db" > headroom.txt
 foreach supply 1.80 1.78 1.76 1.74 1.72 1.70 1.68 1.66 1.64 1.62 1.60 1.58 1.56 1.54 1.52 1.50 1.48 1.46 1.44 1.42 1.40
   let half = $supply/2
   alter vdd dc = $supply
   alter vmid dc = $&half
   alter vcm dc = $&half
   op
-  let margin = @m.xdut.xbq1.xin.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq1.xin.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin = min(margin, @m.xdut.xbq1.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq1.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq1.xin.xmt0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq1.xin.xmt0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq1.xfil.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq1.xfil.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq1.xfil.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq1.xfil.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq1.xfil.xmt0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq1.xfil.xmt0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq2.xin.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq2.xin.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq2.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq2.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq2.xin.xmt0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq2.xin.xmt0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq2.xfil.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq2.xfil.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq2.xfil.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq2.xfil.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin = min(margin, @m.xdut.xbq2.xfil.xmt0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbq2.xfil.xmt0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  set least = $&margin
+  show m : vds vdsat id > devices_{$supply}.txt
   ac dec 50 1e7 2e8
   let gain = db(vecmax(mag(i(vs))))
-  echo "$supply $&gain $least" >> headroom.txt
+  echo "$supply $&gain" >> headroom.txt
 end
 .endc
 .end

@@ -1,5 +1,4 @@
 * noise: input-referred noise current of the whole filter, range A and range B
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 

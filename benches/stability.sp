@@ -1,5 +1,4 @@
 * stability: loop gain of the four conveyors in place, both ranges, by Tian's probe in each X to XS join
-.include ../spice/biquad.spice
 .param vdd=1.8
 
 * SUPPLY, REFERENCES

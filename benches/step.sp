@@ -1,5 +1,4 @@
 * step: biquad 1 stepped by a current, loaded by biquad 2, range A and range B side by side
-.include ../spice/biquad.spice
 .param vdd=1.8
 
 * FILTER WITH THE BIQUADS ON SEPARATE PINS

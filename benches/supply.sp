@@ -1,5 +1,4 @@
 * supply: idle VDD current of the whole filter, from a transient
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 

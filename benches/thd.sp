@@ -1,5 +1,4 @@
 * thd: distortion of a 10 uA peak tone at the centre, range A then range B
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 

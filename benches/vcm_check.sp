@@ -1,5 +1,4 @@
 * vcm_check: the whole filter in both ranges with VCM through rvcm
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .param vdd=1.8
 .param rvcm=10

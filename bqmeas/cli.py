@@ -6,12 +6,15 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .headroom import headroom
 from .loop import check_injection, loop_gain, margins
+from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, worst
 from .records import corner_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
-from .table import MeasureError, read_table
+from .table import MeasureError, Table, read_table
 from .transient import check_window, edge_before, edges, excursion, recovery, step_response
 
 NAME = re.compile(r"[A-Za-z0-9_]+")
@@ -161,8 +164,43 @@ def run_loop(args):
     return figures + [("worst_pm", worst[0])] + [("note", note) for note in notes]
 
 
+def read_text(args, file):
+    path = location(args) / file
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+
+
+def chosen_devices(args, file):
+    devices = carrying(parse_show(read_text(args, file), file), args.least_current)
+    if args.nets:
+        if not args.netlist:
+            raise MeasureError("--nets needs --netlist to find the devices' drains and sources")
+        devices = on_nets(devices, instance_nets(read_text(args, args.netlist)), args.nets)
+    return devices
+
+
+def run_margins(args):
+    device, least = worst(chosen_devices(args, args.file))
+    name = instance_of(device["name"]) or device["name"]
+    label = device["name"].split(".")
+    where = ".".join(label[1:-1]) if len(label) > 2 else device["name"]
+    if args.netlist:
+        terminals = instance_nets(read_text(args, args.netlist)).get(name)
+        if terminals:
+            where += " (drain {}, gate {}, source {})".format(*terminals)
+    return [(f"{args.name}_mv", 1e3 * least), (f"{args.name}_device", where)]
+
+
 def run_headroom(args):
     table = load(args, args.file, scale=False)
+    if args.show:
+        # margins of the chosen devices, one show file for each supply step
+        slack = [worst(chosen_devices(args, args.show.format(vdd=vdd)))[1] for vdd in table.real("vdd")]
+        if "margin_v" in table.index:
+            raise MeasureError(f"{table.path}: the table has its own margin_v column, so --show is ambiguous")
+        table = Table(table.path, list(table.names) + ["margin_v"], list(table.columns) + [np.array(slack)])
     lowest, gain_ref, margin_ref, ended = headroom(table, args.ref_vdd, args.limit_db, args.margin_v)
     figures = [("vdd_min_v", lowest), ("gain_ref_db", gain_ref), ("margin_ref_v", margin_ref)]
     if ended:
@@ -273,7 +311,19 @@ def parser():
     command.add_argument("--ref-vdd", type=positive, required=True)
     command.add_argument("--limit-db", type=positive, required=True)
     command.add_argument("--margin-v", type=finite, required=True)
+    command.add_argument("--show", help="show file of each step, as a pattern with {vdd}")
+    command.add_argument("--netlist")
+    command.add_argument("--nets", nargs="+")
+    command.add_argument("--least-current", type=positive, default=0.5e-6)
     command.set_defaults(run=run_headroom)
+
+    command = commands.add_parser("margins", parents=[common], help="least V_DS - V_DSsat of the devices that carry current")
+    command.add_argument("file")
+    command.add_argument("--netlist")
+    command.add_argument("--nets", nargs="+")
+    command.add_argument("--least-current", type=positive, default=0.5e-6)
+    command.add_argument("--name", default="margin")
+    command.set_defaults(run=run_margins)
 
     for name, summary in (("corners", "markdown table of what signoff sim printed, a corner a column"),
                           ("spread", "markdown table of the mismatch spread that signoff sim printed")):

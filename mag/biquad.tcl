@@ -526,7 +526,7 @@ proc conveyor {side ybot prefix pins {caps {}}} {
         return ${prefix}_$name
     }} $prefix $pins]
     set ccii {}
-    foreach inst {XM1 XM3 XPX0 XPZ0 XPXC0 XPZC0 XNX0 XNZ0 XNXC0 XNZC0 XMT0 XNT XCN XNBC XNB XNC XNP XPC XBX XBN1 XBN2 XBP XBT XCPC XCC} {
+    foreach inst {XM1 XM3 XPX0 XPZ0 XPXC0 XPZC0 XNX0 XNZ0 XNXC0 XNZC0 XMT0 XNT XCN XNB XNC XNP XPC XBX XBN1 XBN2 XBP XBT XCPC XCC} {
         dict set ccii $inst [device ccii $inst]
     }
     same_size ccii XM1 XM2
@@ -544,7 +544,7 @@ proc conveyor {side ybot prefix pins {caps {}}} {
         [plain $ccii XNZC0 [units ccii NZC] [{*}$net Z] [{*}$net sz] [{*}$net vnc]]]]
     # local bias, n side
     set y [mosrow $side $y [list \
-        [single $ccii XCN $net] [single $ccii XNBC $net] [single $ccii XNB $net] \
+        [single $ccii XCN $net] [single $ccii XNB $net] \
         [single $ccii XNC $net] [single $ccii XNP $net]]]
     # tail: ten units with the reference in the middle
     set tail [dict get $ccii XMT0]
@@ -575,17 +575,17 @@ proc conveyor {side ybot prefix pins {caps {}}} {
     lappend strips $cs
     lappend gates $cs
     set y [mosrow $side $y [list [list [dict get $pair model] [expr {double([dict get $pair w]) / [dict get $pair nf]}] [dict get $pair l] $strips $gates]]]
-    # load M3 and M4, ABBA in units of two fingers
+    # load M3 and M4, ABBA of one-finger devices: below L = 0.26 um the kit puts the gate contacts
+    # of a multi-finger device on both sides, and these fingers are too narrow for buses across
     set load [dict get $ccii XM3]
-    set strips {VDD VDD}
-    set gates {-}
-    foreach unit [abba 2] {
-        lappend strips [{*}$net [expr {$unit eq "A" ? "g" : "dl"}]] VDD
-        lappend gates [{*}$net dl] [{*}$net dl]
+    set fingers [dict get $load nf]
+    set width [expr {double([dict get $load w]) / $fingers}]
+    set devices {}
+    foreach unit [abba $fingers] {
+        set drain [{*}$net [expr {$unit eq "A" ? "g" : "dl"}]]
+        lappend devices [list [dict get $load model] $width [dict get $load l] [list VDD $drain] [list [{*}$net dl]]]
     }
-    lappend strips VDD
-    lappend gates -
-    set y [mosrow $side $y [list [list [dict get $load model] [expr {double([dict get $load w]) / 4.0}] [dict get $load l] $strips $gates]]]
+    set y [mosrow $side $y $devices]
     # local bias, p side
     set y [mosrow $side $y [list \
         [single $ccii XBX $net] [single $ccii XBN1 $net] [single $ccii XBN2 $net] \

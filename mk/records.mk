@@ -21,9 +21,6 @@ endef
 
 .PHONY: reference ideal crossings vcm_sweep vcm_check mismatch_corners conveyor_corners $(RECORD_BENCHES)
 
-# The Makefile's plain-ngspice rule for the block benches is emptied here, because the decks take
-# their models, temperature and supply from signoff now.
-override BLOCK_BENCHES :=
 blocks: $(RECORD_BENCHES) vcm_check
 
 # IDEAL-CONVEYOR REFERENCE

@@ -1,5 +1,4 @@
 * ideal: the whole filter with transistor conveyors against the same filter with ideal conveyors
-.include ../spice/biquad.spice
 .include ../spice/wispbq.spice
 .include ccii_ideal.spice
 .include ../build/reference/biquad_ideal.spice

@@ -5,8 +5,8 @@
 
 * INPUT CONVEYOR AND DAMPER
 xin VCM XI XSI A IBP1 IBX1 VDD VSS ccii
-xrd IN nd VSS sky130_fd_pr__res_high_po_2p85 l=3.13       ; RD = 500 Ohm
-xcd nd VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7       ; CD = 3 pF: damps L_x of the input X without a peak near fc
+xrd IN nd VSS sky130_fd_pr__res_high_po_1p41 l=3.14       ; RD = 1 kOhm, low enough for the loop with a 0.2 pF source
+xcd nd VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50           ; CD = 5 pF, so RD alone damps the input X from fc up
 
 * FIRST POLE
 xr1 A VCM VSS sky130_fd_pr__res_high_po_1p41 l=5.3        ; R1 = 1.5 kOhm
@@ -17,10 +17,5 @@ xr2 XF B VSS sky130_fd_pr__res_high_po_1p41 l=5.3         ; R2 = 1.5 kOhm
 
 * CAPACITOR BANK
 xbank A B RANGE VDD VSS capbank
-
-* ESTIMATED WIRE LOADS
-cwin IN VSS 15f
-cwnd nd VSS 5f
-cwf XF VSS 10f
 
 .ends

@@ -40,6 +40,9 @@ PORTS = {
 }
 SYMBOL_SIZES = {"ccii": (80, 80), "capbank": (80, 80), "bias": (80, 100)}
 
+# IBX outputs of the bias mirror that differ from 10 uA, by output number
+OUTPUT_SCALE = {2: 0.8, 4: 0.8, 6: 1.3, 8: 1.3}
+
 STUB = 20
 BULK_STUB = 100
 REASON_SIZE = 0.25
@@ -144,13 +147,14 @@ def ccii():
     sheet.ports(0, 0, PORTS["ccii"])
 
     sheet.title(400, 0, "INPUT PAIR AND LOAD")
-    sheet.fet("pfet_01v8_lvt", "M3", 480, 140, "g", "dl", "VDD", "VDD", 6.3, 0.35, 2)
-    sheet.reason(660, 115, "Load at gm/Id near 5, so gm(pair) is 3.5 gm(load).")
-    sheet.fet("pfet_01v8_lvt", "M4", 980, 140, "dl", "dl", "VDD", "VDD", 6.3, 0.35, 2)
+    sheet.fet("pfet_01v8", "M3", 480, 140, "g", "dl", "VDD", "VDD", 3, 0.15, 2)
+    sheet.reason(660, 115, "Regular Vt, so its V_SD, which is V_SG of PX, stays clear of V_DSsat at ff_hot. "
+                 "Short L puts the mirror pole above 2 GHz. gm(pair) is 3.5 gm(load).")
+    sheet.fet("pfet_01v8", "M4", 980, 140, "dl", "dl", "VDD", "VDD", 3, 0.15, 2)
     sheet.reason(1160, 115, "Diode on the XS side, matched to M3.")
-    sheet.fet("nfet_01v8_lvt", "M1", 480, 320, "g", "Y", "cs", "VSS", 24, 0.15, 4)
-    sheet.reason(660, 295, "Short L keeps the gate capacitance on XS low. gm/Id near 17 at 50 uA.")
-    sheet.fet("nfet_01v8_lvt", "M2", 980, 320, "dl", "XS", "cs", "VSS", 24, 0.15, 4)
+    sheet.fet("nfet_01v8_lvt", "M1", 480, 320, "g", "Y", "cs", "VSS", 16, 0.25, 4)
+    sheet.reason(660, 295, "L of 0.25 um, because r_o at 0.15 um set R_x near 300 Ohm at 125 C.")
+    sheet.fet("nfet_01v8_lvt", "M2", 980, 320, "dl", "XS", "cs", "VSS", 16, 0.25, 4)
     sheet.reason(1160, 295, "Matched to M1.")
 
     sheet.title(1600, 0, "DECOUPLING AND COMPENSATION")
@@ -158,14 +162,9 @@ def ccii():
     sheet.reason(1860, 115, "MOS capacitor. Filters the reference noise that the 2.5x sink mirror would copy.")
     sheet.mim("CPC", 1680, 320, "vpc", "VDD", 22, 22)
     sheet.reason(1860, 295, "Holds VPC, which the cascodes' C_gs would otherwise pull at high frequency.")
-    sheet.mim("CC", 1680, 500, "g", "VDD", 7, 7)
-    sheet.reason(1860, 475, "Dominant pole of the loop. Sets L_x near 0.5 uH and PM near 60 deg.")
-
-    sheet.title(2400, 0, "ESTIMATED WIRE LOADS")
-    loads = [("CWX", "X", "10f"), ("CWZ", "Z", "10f"), ("CWG", "g", "5f"), ("CWD", "dl", "3f"),
-             ("CWC", "cs", "5f"), ("CWPX", "px", "3f"), ("CWPZ", "pz", "5f")]
-    for index, (name, node, value) in enumerate(loads):
-        sheet.wire_load(name, 2460 + 150 * index, 140, node, value)
+    sheet.mim("CC", 1680, 500, "g", "VDD", 6, 6)
+    sheet.reason(1860, 475, "Dominant pole with the PX and PZ gates. Smaller trades phase margin at ss_cold "
+                 "for THD at ff_hot.")
 
     pitch = 260
     sheet.title(400, 660, "TAIL")
@@ -179,12 +178,12 @@ def ccii():
     sheet.title(400, 1020, "PX (4 UNITS) AND PZ (9 UNITS) WITH CASCODES")
     px, pz = units("PX", 4), units("PZ", 9)
     pxc, pzc = units("PXC", 4), units("PZC", 9)
-    unit_row(sheet, "pfet_01v8_lvt", px, 480, 1160, pitch, "px", "g", "VDD", "VDD", 2.5, 0.35)
-    unit_row(sheet, "pfet_01v8_lvt", pz, z_column, 1160, pitch, "pz", "g", "VDD", "VDD", 2.5, 0.35)
-    unit_row(sheet, "pfet_01v8_lvt", pxc, 480, 1340, pitch, "X", "vpc", "px", "VDD", 2.5, 0.35)
-    unit_row(sheet, "pfet_01v8_lvt", pzc, z_column, 1340, pitch, "Z", "vpc", "pz", "VDD", 2.5, 0.35)
-    sheet.group_reason(400, 1420, f"{span(px)}: 25 uA a unit at gm/Id near 5 for low X noise. "
-                       "Short L for a small C_G.")
+    unit_row(sheet, "pfet_01v8_lvt", px, 480, 1160, pitch, "px", "g", "VDD", "VDD", 4, 0.45)
+    unit_row(sheet, "pfet_01v8_lvt", pz, z_column, 1160, pitch, "pz", "g", "VDD", "VDD", 4, 0.45)
+    unit_row(sheet, "pfet_01v8_lvt", pxc, 480, 1340, pitch, "X", "vpc", "px", "VDD", 4, 0.35)
+    unit_row(sheet, "pfet_01v8_lvt", pzc, z_column, 1340, pitch, "Z", "vpc", "pz", "VDD", 4, 0.35)
+    sheet.group_reason(400, 1420, f"{span(px)}: 25 uA a unit. 1.8 um2 a unit for the Z idle offset, "
+                       "and W for V_DSsat near 0.43 V at ff_hot.")
     sheet.group_reason(400, 1445, f"{span(pxc)}: cascode unit, identical for PX and PZ.")
     sheet.group_reason(z_column - 80, 1420, f"{span(pz)}: the same unit as PX, 9/4 of PX.")
     sheet.group_reason(z_column - 80, 1445, f"{span(pzc)}: the same cascode unit as PXC.")
@@ -208,16 +207,16 @@ def ccii():
     sheet.reason(660, top - 25, "Pin diode. Low V_SG keeps the bias mirror in saturation. L of 2 um, because this chain sets the idle current.")
     sheet.fet("pfet_01v8_lvt", "BN1", 980, top, "vn", "IBX", "VDD", "VDD", 16, 2, 4)
     sheet.reason(1160, top - 25, "Copies IBX into the sink reference.")
-    sheet.fet("nfet_01v8_lvt", "NBC", 980, middle, "vn", "vnc", "nbs", "VSS", 1.2, 0.5)
-    sheet.reason(1160, middle - 25, "Low-voltage cascode of the sink reference.")
-    sheet.fet("nfet_01v8_lvt", "NB", 980, bottom, "nbs", "vn", "VSS", "VSS", 2.64, 2)
-    sheet.reason(1160, bottom - 25, "Sink reference at 10 uA. W set by simulation for 25 uA in each sink unit.")
+    sheet.fet("nfet_01v8_lvt", "NB", 980, middle, "vn", "vn", "VSS", "VSS", 2.64, 2)
+    sheet.reason(1160, middle - 25, "Sink reference diode at 10 uA, without a cascode: at ff_hot V_GS leaves "
+                 "no room for two V_DSsat. L of 2 um keeps the copy within 2%.")
     sheet.fet("pfet_01v8_lvt", "BN2", 1480, top, "vnc", "IBX", "VDD", "VDD", 16, 2, 4)
     sheet.reason(1660, top - 25, "Copies IBX into the cascode bias.")
     sheet.fet("nfet_01v8_lvt", "NC", 1480, middle, "vnc", "vnc", "VSS", "VSS", 1, 4)
     sheet.reason(1660, middle - 25, "Long diode puts VNC one V_DSsat above the V_GS of the sinks.")
-    sheet.fet("pfet_01v8_lvt", "PC", 1980, top, "vpc", "vpc", "VDD", "VDD", 1, 1.5)
-    sheet.reason(2160, top - 25, "Long diode sets VPC, so PX keeps its V_DSsat.")
+    sheet.fet("pfet_01v8_lvt", "PC", 1980, top, "vpc", "vpc", "VDD", "VDD", 1.55, 1.5)
+    sheet.reason(2160, top - 25, "Sets VPC. W set by simulation for 50 mV over V_DSsat on PX and its cascode "
+                 "at ss_cold and ff_hot.")
     sheet.fet("nfet_01v8_lvt", "NP", 1980, middle, "vpc", "vn", "VSS", "VSS", 2.64, 2)
     sheet.reason(2160, middle - 25, "Copy of NB, 10 uA into the PX cascode bias.")
     sheet.fet("pfet_01v8_lvt", "BP", 2480, top, "IBP", "IBP", "VDD", "VDD", 16, 2, 4)
@@ -245,11 +244,6 @@ def capbank():
     sheet.reason(1260, 115, "2 pF. Doubles C1 in range B.")
     sheet.mim("C2B", 1080, 320, "B", "p2", 31.5, 31.5)
     sheet.reason(1260, 295, "2 pF. Doubles C2 in range B.")
-
-    sheet.title(1800, 0, "ESTIMATED WIRE LOADS")
-    loads = [("CWA", "A", "20f"), ("CWB", "B", "20f"), ("CWP1", "p1", "5f"), ("CWP2", "p2", "5f")]
-    for index, (name, node, value) in enumerate(loads):
-        sheet.wire_load(name, 1860 + 150 * index, 140, node, value)
 
     sheet.title(400, 500, "BOTTOM-PLATE SWITCHES")
     sheet.fet("nfet_01v8", "N1", 480, 640, "p1", "on", "VSS", "VSS", 10, 0.15, 4)
@@ -282,8 +276,8 @@ def bias():
     sheet.ports(0, 0, PORTS["bias"])
 
     sheet.title(400, 0, "REFERENCE, STACKED DIODES")
-    sheet.fet("nfet_01v8_lvt", "RC", 480, 140, "IREF", "IREF", "nr", "VSS", 5, 0.5)
-    sheet.reason(660, 115, "Cascode diode. Low V_GS keeps the compliance of the outputs near 0.7 V at ss_cold.")
+    sheet.fet("nfet_01v8_lvt", "RC", 480, 140, "IREF", "IREF", "nr", "VSS", 15, 0.5)
+    sheet.reason(660, 115, "Cascode diode. Wide for a low V_GS, so the output cascodes sit low.")
     sheet.fet("nfet_01v8_lvt", "R", 480, 320, "nr", "nr", "VSS", "VSS", 10, 2)
     sheet.reason(660, 295, "Reference diode, long for matching.")
 
@@ -295,13 +289,14 @@ def bias():
     pitch = 260
     for index in range(1, 9):
         x = 1180 + pitch * (index - 1)
-        # OUT8 feeds IBX of the last filter conveyor, which carries the largest swing.
-        scale = 1.3 if index == 8 else 1.0
-        sheet.fet("nfet_01v8_lvt", f"OC{index}", x, 140, f"OUT{index}", "IREF", f"m{index}", "VSS", round(2.25 * scale, 4), 0.5)
+        scale = OUTPUT_SCALE.get(index, 1.0)
+        sheet.fet("nfet_01v8", f"OC{index}", x, 140, f"OUT{index}", "IREF", f"m{index}", "VSS", round(2.25 * scale, 4), 0.5)
         sheet.fet("nfet_01v8_lvt", f"O{index}", x, 320, f"m{index}", "nr", "VSS", "VSS", round(4.5 * scale, 4), 2)
-    sheet.group_reason(1100, 400, "O1 to O7: 10 uA from the reference that the 1 MOhm leaves (W set by simulation). "
-                       "O8: 13 uA, so the last filter conveyor idles at 130 uA for THD.")
-    sheet.group_reason(1100 + 4 * pitch, 400, "OC1 to OC8: cascode at the current density of the reference.")
+    sheet.group_reason(1100, 400, "10 uA from the reference that the 1 MOhm leaves (W set by simulation). "
+                       "OUT2 and OUT4 give 8 uA to the IBX pins of biquad 1, whose swing is small. "
+                       "OUT6 and OUT8 give 13 uA to biquad 2, whose conveyors carry up to 28 uA of signal.")
+    sheet.group_reason(1100 + 4 * pitch, 400, "OC1 to OC8: regular Vt, which lowers their sources, so they keep "
+                       "their margin at ss_cold.")
     return sheet
 
 

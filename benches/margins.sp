@@ -1,0 +1,29 @@
+* margins: V_DS - V_DSsat of every device of the filter that carries idle current
+.include ../spice/wispbq.spice
+.param vdd=1.8
+
+* SUPPLY, REFERENCES
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vcm vcms 0 {vdd/2}
+rcm vcms vcm 10
+iref 0 iref 25u
+rref iref 0 1meg
+vrng rngs 0 0
+rrng rngs rng 1k
+
+* SOURCE, FILTER, LOAD
+iin mid in dc 0
+rs in mid 50k
+cs in mid 0.2p
+xdut in out vcm rng iref vdd 0 wispbq
+cl out mid 0.2p
+vs out l 0
+rl l mid 200
+
+.control
+set num_threads=1
+op
+show m : vds vdsat id > devices.txt
+.endc
+.end
