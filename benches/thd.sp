@@ -1,13 +1,14 @@
 * thd: distortion of a 10 uA peak tone at the centre, range A then range B
 .include ../spice/wispbq.spice
 .param vdd=1.8
+.param vcm_shift=0 iref_dc=25u
 
 * SUPPLY, REFERENCES
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-vcm vcms 0 {vdd/2}
+vcm vcms 0 {vdd/2 + vcm_shift}
 rcm vcms vcm 10
-iref 0 iref 25u
+iref 0 iref {iref_dc}
 rref iref 0 1meg
 vrng rngs 0 pulse(0 0 0 1n 1n 1 2)
 rrng rngs rng 1k

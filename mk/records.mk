@@ -12,6 +12,11 @@ space := $(subst ,, )
 CROSSING_LIST := $(subst $(space),$(comma),$(CROSSINGS))
 THREE_CORNERS := tt$(comma)ss_cold$(comma)ff_hot
 
+define records_sim_extracted
+signoff sim $(RECORDS_CONFIG) -j 2 $(2) >> $(1) 2>&1; status=$$?; \
+    if [ $$status -gt 1 ]; then tail -n 20 $(1); echo "signoff sim exited with $$status" >&2; exit 1; fi
+endef
+
 # signoff sim exits 1 for a missed row as well as for a failed bench, so a status of 1 lets the log
 # through to bqmeas, which stops on every run that failed or printed nothing. Any other status stops here.
 define records_sim
@@ -104,3 +109,17 @@ conveyor_corners: netlists
 	    --note "From \`$(RECORDS_SIM) ccii_block --corner tt,ss_cold,ff_hot --samples 0\`, on the schematic. R_x and L_x are taken at 53.1 MHz, alpha at 53.1 MHz and 5 fc, and the Z idle current leaves Z into a short to VCM." \
 	    --out build/records/conveyor_corners.md
 	@cat build/records/conveyor_corners.md
+
+# THD AGAINST THE REFERENCES, VCM 50 mV off at ss_cold and IREF 10% off at tt, on the extracted biquad
+THD_REFERENCES := ss_cold_vcm_low ss_cold_vcm_high tt_iref_low tt_iref_high
+.PHONY: thd_references
+thd_references: netlists layout
+	@mkdir -p build/records && rm -f build/records/thd_references.log
+	@echo "signoff sim $(RECORDS_CONFIG) thd --corner $(subst $(space),$(comma),$(THD_REFERENCES)) --samples 0"
+	@$(call records_sim_extracted,build/records/thd_references.log,thd --corner $(subst $(space),$(comma),$(THD_REFERENCES)) --samples 0 --out build/records/thd_references)
+	python3 -m bqmeas corners build/records/thd_references.log --bench thd $(THD_REFERENCES:%=--corner %) \
+	    --figure thd_a_db --figure thd_b_db \
+	    --title "THD with VCM and IREF off their nominal values" --run "make thd_references" \
+	    --note "From \`signoff sim $(RECORDS_CONFIG) thd --samples 0\` on the extracted biquad. VCM is moved by 50 mV at ss_cold, and IREF by 10% (22.5 and 27.5 uA) at tt." \
+	    --out build/records/thd_references.md
+	@cat build/records/thd_references.md

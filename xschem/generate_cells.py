@@ -162,7 +162,7 @@ def ccii():
     sheet.reason(1860, 115, "MOS capacitor. Filters the reference noise that the 2.5x sink mirror would copy.")
     sheet.mim("CPC", 1680, 320, "vpc", "VDD", 22, 22)
     sheet.reason(1860, 295, "Holds VPC, which the cascodes' C_gs would otherwise pull at high frequency.")
-    sheet.mim("CC", 1680, 500, "g", "VDD", 6, 6)
+    sheet.mim("CC", 1680, 500, "g", "VDD", 5.5, 5.5)
     sheet.reason(1860, 475, "Dominant pole with the PX and PZ gates. Smaller trades phase margin at ss_cold "
                  "for THD at ff_hot.")
 
@@ -207,17 +207,18 @@ def ccii():
     sheet.reason(660, top - 25, "Pin diode. Low V_SG keeps the bias mirror in saturation. L of 2 um, because this chain sets the idle current.")
     sheet.fet("pfet_01v8_lvt", "BN1", 980, top, "vn", "IBX", "VDD", "VDD", 16, 2, 4)
     sheet.reason(1160, top - 25, "Copies IBX into the sink reference.")
-    sheet.fet("nfet_01v8_lvt", "NB", 980, middle, "vn", "vn", "VSS", "VSS", 2.64, 2)
+    sheet.fet("nfet_01v8_lvt", "NB", 980, middle, "vn", "vn", "VSS", "VSS", 2.48, 2)
     sheet.reason(1160, middle - 25, "Sink reference diode at 10 uA, without a cascode: at ff_hot V_GS leaves "
-                 "no room for two V_DSsat. L of 2 um keeps the copy within 2%.")
+                 "no room for two V_DSsat. W set on the extracted biquad, whose sink units are two narrow "
+                 "fingers, for 25 uA a unit.")
     sheet.fet("pfet_01v8_lvt", "BN2", 1480, top, "vnc", "IBX", "VDD", "VDD", 16, 2, 4)
     sheet.reason(1660, top - 25, "Copies IBX into the cascode bias.")
     sheet.fet("nfet_01v8_lvt", "NC", 1480, middle, "vnc", "vnc", "VSS", "VSS", 1, 4)
     sheet.reason(1660, middle - 25, "Long diode puts VNC one V_DSsat above the V_GS of the sinks.")
     sheet.fet("pfet_01v8_lvt", "PC", 1980, top, "vpc", "vpc", "VDD", "VDD", 1.55, 1.5)
-    sheet.reason(2160, top - 25, "Sets VPC. W set by simulation for 50 mV over V_DSsat on PX and its cascode "
-                 "at ss_cold and ff_hot.")
-    sheet.fet("nfet_01v8_lvt", "NP", 1980, middle, "vpc", "vn", "VSS", "VSS", 2.64, 2)
+    sheet.reason(2160, top - 25, "Sets VPC. W set by simulation to share the headroom of PX and its cascode, "
+                 "where THD at ff_hot wants it on the cascode.")
+    sheet.fet("nfet_01v8_lvt", "NP", 1980, middle, "vpc", "vn", "VSS", "VSS", 2.48, 2)
     sheet.reason(2160, middle - 25, "Copy of NB, 10 uA into the PX cascode bias.")
     sheet.fet("pfet_01v8_lvt", "BP", 2480, top, "IBP", "IBP", "VDD", "VDD", 16, 2, 4)
     sheet.reason(2660, top - 25, "Pin diode for the tail.")
