@@ -27,10 +27,10 @@ tt: netlists layout
 	@echo; cat build/tt_table.md
 
 # the response plot of the README, from the ac bench at tt
-plots: netlists
+plots: netlists layout
 	signoff sim signoff/wispbq.toml ac --corner tt
 	PYTHONPATH=. python3 doc/plot_response.py build/signoff/wispbq.sim.ac/spec/ac/tt doc/response_tt.png \
-	    "signoff sim signoff/wispbq.toml ac --corner tt, schematic, $$(date +%F)"
+	    "signoff sim signoff/wispbq.toml ac --corner tt, extracted biquad, $$(date +%F)"
 
 clean:
 	rm -rf build

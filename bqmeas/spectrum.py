@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from .table import MeasureError
+from .transient import check_window
 
 STEP_SPREAD = 1e-6
 MIN_PER_PERIOD = 8
@@ -52,12 +53,7 @@ def thd(time, signal, frequency, periods, harmonics):
 
 
 def tone_gain(time, output, reference, frequency, start, stop):
-    if stop <= start:
-        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
-    slack = 1e-9 * (time[-1] - time[0])
-    if start < time[0] - slack or stop > time[-1] + slack:
-        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run "
-                           f"({time[0]:g} to {time[-1]:g} s)")
+    check_window(time, start, stop, "tone")
     periods = math.floor((stop - start) * frequency + 1e-6)
     if periods < 1:
         raise MeasureError(f"the window {start:g} to {stop:g} s holds no whole period of {frequency:.6g} Hz")

@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the requirement
 reading of the plan and the specification added two more cases. The table keeps each failing case, its
 severity, the fix, and the test or run that now covers it, with what that run gave. Runs named ``make`` are
 outside CI; the others are rows of ``signoff run signoff/wispbq.toml`` at every corner. Every figure is on the
-schematic, from the runs of 2026-12-23.
+schematic, from the runs of 2026-12-23, and some fixes have since changed (the load is now a regular-Vt pfet, RD and
+CD are 1 kOhm and 5 pF). The second table below holds the review of the first landing with the runs of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +96,217 @@ schematic, from the runs of 2026-12-23.
        four conveyors at each supply step.
      - Row headroom: 1.594 V at ss_cold, set by that margin and not by the gain. The tail was first found at
        15 mV of margin at ss_cold and was widened.
+
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and rerun at its corners, at six crossings and against a filter with
+ideal conveyors. Each finding has a row below. Runs named ``make`` are outside CI and run on the schematic
+of the biquad without wire loads, unless the row says extracted. Rows of ``signoff run
+signoff/wispbq.toml`` run on the extracted biquad. All runs are of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - The conveyor's X port sets fc: fc_a +6% against ideal conveyors at tt, -10% at ff_hot and +27% at
+       ss, -40 C, 1.62 V with low R and C.
+     - high
+     - Input pair at L = 0.25 um for r_o, so R_x at 125 C falls from 435 to about 190 Ohm. Regular-Vt load
+       at L = 0.15 um, which moves the mirror pole above 2 GHz. Damper of 1 kOhm and 5 pF, so RD alone damps
+       the input X from fc up and L_x no longer peaks with CD.
+     - ``make conveyor_corners``: R_x and L_x in the filter position are 108.8 Ohm and 598 nH at tt, 63.3 Ohm and 507 nH at ss_cold, and 185.9 Ohm and 817 nH at ff_hot, against 213 Ohm and 582 nH at tt and 435 Ohm and 862 nH at ff_hot before. ``make crossings`` with
+       the ideal bench: fc_a from ideal by +2.6, +2.8 and -0.8% at tt, ss_cold and ff_hot and by -2.5 to +7.9% at the
+       crossings, fc_b by -1.2, -0.1 and -3.8% and by -5.7 to +3.7%. Two crossings stay above 5% and are listed. Against the extracted biquad the reference lacks the wiring capacitance of the layout, and fc_a reads -3.6, -3.2 and -8.3% from it.
+   * - L2
+     - thd_a and thd_b at ff_hot with the PX and PZ cascodes below V_DSsat.
+     - high
+     - PX and PZ at 4 um by 0.45 um, cascodes at 4 um, VPC set so that the cascodes keep their margin, and
+       CC at 5.5 um for loop gain at 2 fc. NB and NP set on the extracted biquad.
+     - Rows thd_a and thd_b, extracted: -40.5 and -46.5 dB at ff_hot, -44.2 and -51.1 dB at ss_cold.
+   * - L3
+     - THD with mismatch: node A of biquad 2 off VCM by the Z idle offsets squeezes the last tail. VCM 50 mV
+       low and IREF 20% low do the same.
+     - high
+     - Larger PX and PZ units (1.8 um2) for the offsets. IREF is stated as 25 uA within 10%.
+     - Rows thd_a_mismatch and thd_b_mismatch, extracted: 59 of 60 samples meet -40 dB; sample 23 at ss_cold
+       gives -38.9 dB and is listed. ``make thd_references``, extracted: -37.6 dB with VCM 50 mV low at
+       ss_cold (listed), -50.5 dB with VCM 50 mV high, -41.4 and -47.8 dB with IREF at 22.5 and 27.5 uA.
+   * - L4
+     - First change from range A to B after power-up: floating bottom plates throw +354/-113 uA at OUT.
+     - medium
+     - Keepers K1 and K2 (nfet 0.42 um by 10 um, about 100 kOhm) hold the plates at VSS in range A.
+     - Function bench from a power-up, both changes, extracted: the excursion is 0.4 to 1.6 uA from A to B and
+       3.5 to 7.1 uA from B to A over the corners (project rows range_change_ab and range_change_ba). With the
+       keepers left out it was 341 uA at ss_cold. The first change must come 2 us or more after power-up.
+   * - L5
+     - fc moves 3.5% with the 10 Ohm VCM source against an ideal one.
+     - medium
+     - None. The R1 returns carry the signal current through the source, and 20 pF is 150 Ohm at 53 MHz.
+     - ``make vcm_sweep``: from 0 to 10 Ohm fc_a moves +3.3, +2.5 and +4.3% at tt, ss_cold and ff_hot, and fc_b +1.0, +0.7 and +1.5%. Listed.
+   * - L6
+     - Bias mirror output cascodes 12 to 42 mV below V_DSsat at ss_cold.
+     - medium
+     - Output cascodes as regular-Vt nfets, reference cascode diode 15 um wide.
+     - ``make crossings`` with the bias bench: the least margin is 151 mV at ss_cold. Margins bench,
+       extracted (project row device_margin): 56.9 mV at ss_cold, 27.9 mV at ff_hot on PX of the last
+       filter conveyor, which is listed.
+   * - L7
+     - Stability of each biquad.
+     - medium
+     - None needed. The biquad has no loop of its own, so the four conveyor loops stay in loop_pm and
+       loop_gm.
+     - Step bench, extracted: overshoot at most 0.07% in both ranges at every corner, 2% settling 124 to 180
+       ns in range A because of the keepers' tail (failure notes). Rows loop_pm and loop_gm, extracted: at
+       least 49.4 deg and 10.4 dB at ss_cold.
+   * - L8
+     - The drawn biquad's sink units (two fingers of half width) carry 6% less than the schematic.
+     - medium
+     - NB and NP narrowed to 2.48 um.
+     - Row idd, extracted: 1.94 mA at tt, against 1.86 mA before.
+
+The crossings table of ``make crossings`` (schematic biquad without wire loads). A crossing is named by
+process, temperature, supply and passives. The source-alone margins are those of one conveyor with only the
+50 kOhm, 0.2 pF source on X, the case that the damper covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_cold_1v62_rclow
+     - tt_cold_1v80_rclow
+     - ff_cold_1v98_rclow
+     - ff_hot_1v62_rclow
+     - ss_hot_1v62_rchigh
+     - ff_hot_1v98_rchigh
+   * - fc_a, MHz
+     - 44.9
+     - 79.2
+     - 76.7
+     - 74.1
+     - 66.1
+     - 41.6
+     - 38.8
+   * - fc_a with ideal conveyors, MHz
+     - 43.7
+     - 73.4
+     - 73.1
+     - 72.9
+     - 66.7
+     - 40.2
+     - 39.8
+   * - fc_a against ideal, %
+     - 2.8
+     - 7.9
+     - 4.9
+     - 1.6
+     - -0.8
+     - 3.6
+     - -2.5
+   * - fc_b, MHz
+     - 21.2
+     - 37.0
+     - 35.7
+     - 34.3
+     - 31.6
+     - 19.7
+     - 18.3
+   * - fc_b with ideal conveyors, MHz
+     - 21.2
+     - 35.6
+     - 35.5
+     - 35.3
+     - 32.5
+     - 19.6
+     - 19.4
+   * - fc_b against ideal, %
+     - -0.1
+     - 3.7
+     - 0.6
+     - -2.7
+     - -2.6
+     - 0.4
+     - -5.7
+   * - gain_a, dB
+     - 16.0
+     - 17.3
+     - 16.5
+     - 15.6
+     - 15.9
+     - 16.1
+     - 14.7
+   * - atten_a, dB
+     - 16.7
+     - 25.3
+     - 22.5
+     - 21.1
+     - 30.8
+     - 19.7
+     - 17.9
+   * - atten_b, dB
+     - 16.4
+     - 17.8
+     - 17.3
+     - 17.2
+     - 20.0
+     - 16.8
+     - 16.8
+   * - one biquad fc_a, MHz
+     - 46.7
+     - 85.5
+     - 82.3
+     - 78.7
+     - 68.9
+     - 43.1
+     - 39.7
+   * - R_x at fc, filter position, Ohm
+     - 63.3
+     - 66.8
+     - 91.4
+     - 117.5
+     - 194.8
+     - 109.1
+     - 180.9
+   * - L_x at fc, filter position, nH
+     - 506.6
+     - 482.9
+     - 443.3
+     - 444.8
+     - 915.6
+     - 936.6
+     - 873.5
+   * - PM with the source alone on X, deg
+     - -10.1
+     - -10.8
+     - -9.9
+     - -8.6
+     - -5.9
+     - -8.6
+     - -6.8
+   * - range switch on-resistance, Ohm
+     - 90.4
+     - 90.4
+     - 76.1
+     - 66.3
+     - 114.0
+     - 138.5
+     - 98.6
+   * - least bias mirror margin, mV
+     - 151.1
+     - 151.1
+     - 343.0
+     - 321.0
+     - 188.6
+     - 230.3
+     - 191.1
+
+No architecture change was made in this work. The keepers were in the plan, and the other changes are device
+types and sizes, so no further reading of the plan was needed.

@@ -84,8 +84,8 @@ X port set the centre frequency
      margin by 1.3 dB, and the gain margin was the limit at ss_cold.
    - RD of 1.5 kOhm with CD of 1 pF on the first-cut conveyor left the input loop with 34 deg at ss_cold.
 
-   The three crossings with low R and C at -40 C and high R and C at 125 C, 1.98 V still miss 5% (crossing
-   table of the design review).
+   fc_a at ss, -40 C, 1.62 V with low R and C (+7.9%) and fc_b at ff, 125 C, 1.98 V with high R and C
+   (-5.7%) still miss 5% (crossing table of the design review).
 
 Load diode at its V_DSsat at ff_hot
    The lvt pfet's threshold falls to near 0 V at ff and 125 C in the kit's model, so the diode M4 and the
@@ -103,7 +103,7 @@ Regular-Vt cascode bias did not track
 
 Bias mirror output cascodes
    The output cascodes sat 12 to 42 mV below V_DSsat at ss_cold. They are now regular-Vt nfets and the
-   reference cascode diode is 15 um wide, which leaves 131 mV at ss_cold (bias bench).
+   reference cascode diode is 15 um wide, which leaves 151 mV at ss_cold (bias bench, make crossings).
 
 THD against phase margin
    THD of the last filter conveyor follows the loop gain at 2 fc and the margin of the PX and PZ cascodes.

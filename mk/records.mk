@@ -12,15 +12,10 @@ space := $(subst ,, )
 CROSSING_LIST := $(subst $(space),$(comma),$(CROSSINGS))
 THREE_CORNERS := tt$(comma)ss_cold$(comma)ff_hot
 
-define records_sim_extracted
-signoff sim $(RECORDS_CONFIG) -j 2 $(2) >> $(1) 2>&1; status=$$?; \
-    if [ $$status -gt 1 ]; then tail -n 20 $(1); echo "signoff sim exited with $$status" >&2; exit 1; fi
-endef
-
 # signoff sim exits 1 for a missed row as well as for a failed bench, so a status of 1 lets the log
 # through to bqmeas, which stops on every run that failed or printed nothing. Any other status stops here.
 define records_sim
-$(RECORDS_SIM) $(2) >> $(1) 2>&1; status=$$?; \
+$(or $(3),$(RECORDS_SIM)) $(2) >> $(1) 2>&1; status=$$?; \
     if [ $$status -gt 1 ]; then tail -n 20 $(1); echo "signoff sim exited with $$status" >&2; exit 1; fi
 endef
 
@@ -116,7 +111,7 @@ THD_REFERENCES := ss_cold_vcm_low ss_cold_vcm_high tt_iref_low tt_iref_high
 thd_references: netlists layout
 	@mkdir -p build/records && rm -f build/records/thd_references.log
 	@echo "signoff sim $(RECORDS_CONFIG) thd --corner $(subst $(space),$(comma),$(THD_REFERENCES)) --samples 0"
-	@$(call records_sim_extracted,build/records/thd_references.log,thd --corner $(subst $(space),$(comma),$(THD_REFERENCES)) --samples 0 --out build/records/thd_references)
+	@$(call records_sim,build/records/thd_references.log,thd --corner $(subst $(space),$(comma),$(THD_REFERENCES)) --samples 0 --out build/records/thd_references,signoff sim $(RECORDS_CONFIG) -j 2)
 	python3 -m bqmeas corners build/records/thd_references.log --bench thd $(THD_REFERENCES:%=--corner %) \
 	    --figure thd_a_db --figure thd_b_db \
 	    --title "THD with VCM and IREF off their nominal values" --run "make thd_references" \

@@ -7,8 +7,8 @@ pair runs at a higher gm than its active load, and the Z mirror is 9/4 of the X 
 current gain of 2.25 ahead of the filter's resistors. The RANGE pin selects range A (about 53 MHz) or range B
 (about 26.5 MHz).
 
-This landing is the first cut: every block is transistors, simulated as a schematic with junction areas and
-estimated wire loads. No block is drawn yet, and there is no Verilog-A model yet.
+One biquad is drawn in Magic (a Tcl script, `make layout`), and both biquads of the filter are simulated
+from its extracted netlist. The bias mirror stays a schematic. There is no Verilog-A model yet.
 
 ## Block diagram
 
@@ -21,6 +21,7 @@ estimated wire loads. No block is drawn yet, and there is no Verilog-A model yet
 
  bias: IREF 25 uA ──► cascode nfet mirror ──► IBP and IBX of each of the four conveyors
  VCM: from the system, 2 x 10 pF of decoupling at the R1 returns
+ RD = 1 kOhm and CD = 5 pF damp each input conveyor's X; K1, K2 hold C1B and C2B at VSS in range A
 ```
 
 | Pin | Use |
@@ -28,51 +29,62 @@ estimated wire loads. No block is drawn yet, and there is no Verilog-A model yet
 | IN | signal current in, at about VCM; source of at least 20 kOhm and at most 0.2 pF |
 | OUT | signal current out, into at most 500 Ohm near VCM |
 | VCM | vdd/2 from a source of at most 10 Ohm |
-| RANGE | 1.8 V CMOS, low for range A, high for range B |
+| RANGE | 1.8 V CMOS, low for range A, high for range B; the first change to B must come 2 us or more after power-up |
 | IREF | 25 uA into the bias mirror |
 | VDD, VSS | 1.62 to 1.98 V |
 
 ## Results
 
-From `signoff run signoff/wispbq.toml` on 2026-12-23, every figure on the schematic (no extracted layout yet),
-at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C).
+From `signoff run signoff/wispbq.toml` on 2026-12-24, with both biquads as the extracted layout (Magic,
+capacitance only) and the bias mirror as a schematic, at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R
+and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Mismatch rows give the least and greatest of 30
+fixed-seed samples at each corner they name.
 
-| Row | Limit | tt | Over the three corners |
-|---|---|---|---|
-| fc_a | 38 to 68 MHz | 55.2 | 45.2 (ss_cold) to 58.2 (ff_hot) |
-| fc_b | 19 to 34 MHz | 25.7 | 21.2 (ss_cold) to 29.6 (ff_hot) |
-| gain_a | 10 to 20 dB | 16.4 | 14.6 (ff_hot) to 16.5 (ss_cold) |
-| gain_b | 10 to 20 dB | 15.1 | 13.8 (ff_hot) to 15.5 (ss_cold) |
-| atten_a | at least 12 dB | 27.9 | 21.9 (ss_cold) to 35.2 (ff_hot) |
-| atten_b | at least 12 dB | 17.6 | 16.0 (ss_cold) to 23.4 (ff_hot) |
-| thd_a | at most -40 dB | -45.1 | -45.1 (tt) to -37.0 (ff_hot), missed at ff_hot |
-| thd_b | at most -40 dB | -52.8 | -52.8 (tt) to -39.9 (ff_hot), missed at ff_hot |
-| noise_a | at most 25 pA/rtHz | 14.4 | 11.9 (ss_cold) to 19.5 (ff_hot) |
-| noise_b | at most 25 pA/rtHz | 12.1 | 10.5 (ss_cold) to 16.1 (ff_hot) |
-| noise stretch, both ranges | at most 15 pA/rtHz at tt | 14.4 and 12.1 | |
-| idd | at most 2.2 mA at tt | 2.05 | |
-| function_tt (transient, range A then B) | 10 to 20 dB | 16.4 and 15.1 | |
-| function | 10 to 20 dB | 16.4 and 15.1 | 13.7 (ff_hot) to 16.4 (tt) |
-| loop_pm, worst of 4 loops in 2 ranges | at least 45 deg | 57.5 | 50.5 (ss_cold) to 70.8 (ff_hot) |
-| loop_gm | at least 10 dB | 13.4 | 11.7 (ss_cold) to 16.6 (ff_hot) |
-| headroom | at most 1.62 V | 1.458 | 1.458 (tt) to 1.594 (ss_cold) |
-| gain_a_mismatch, 30 samples | 10 to 20 dB | 16.0 to 16.8 | |
-| gain_b_mismatch, 30 samples | 10 to 20 dB | 14.8 to 15.5 | |
-| idd_mismatch, 30 samples | at most 2.2 mA | 1.97 to 2.12 | |
-| model | within 0.5 dB | not built yet | |
+| Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| fc_a | MHz | 38 to 68 | 51.9 | 42.3 | 61.3 | met |
+| fc_b | MHz | 19 to 34 | 24.9 | 20.4 | 30.2 | met |
+| gain_a | dB | 10 to 20 | 16.4 | 16.3 | 16.3 | met |
+| gain_b | dB | 10 to 20 | 15.7 | 15.8 | 15.4 | met |
+| atten_a | dB | at least 12 | 20.8 | 16.6 | 31.7 | met |
+| atten_b | dB | at least 12 | 17.1 | 16.3 | 20.5 | met |
+| thd_a | dB | at most -40 | -44.7 | -44.2 | -40.5 | met |
+| thd_b | dB | at most -40 | -52.7 | -51.1 | -46.5 | met |
+| noise_a | pA/rtHz | at most 25 | 14.2 | 11.8 | 18.5 | met |
+| noise_b | pA/rtHz | at most 25 | 12.7 | 10.7 | 16.3 | met |
+| noise stretch, both ranges | pA/rtHz | at most 15 at tt | 14.2, 12.7 | | | met |
+| idd | mA | at most 2.2 at tt | 1.94 | | | met |
+| function_tt, function | dB | 10 to 20 | 16.4 | 15.8 | 16.1 | met |
+| loop_pm, worst of 4 loops, 2 ranges | deg | at least 45 | 55.4 | 49.4 | 61.5 | met |
+| loop_gm | dB | at least 10 | 11.9 | 10.4 | 14.4 | met |
+| headroom | V | at most 1.62 | 1.51 | 1.59 | 1.42 | met |
+| gain_a_mismatch, gain_b_mismatch | dB | 10 to 20 | 16.1 to 16.7, 15.4 to 15.9 | | | met |
+| idd_mismatch | mA | at most 2.2 | 1.88 to 2.01 | | | met |
+| thd_a_mismatch | dB | at most -40 | -50.1 to -40.7 | -48.8 to -38.9 | | missed in 1 of 30 at ss_cold |
+| thd_b_mismatch | dB | at most -40 | -55.6 to -46.7 | -55.3 to -42.9 | | met |
+| device_margin (project row) | mV | at least 50 | | 56.9 | 27.9 | missed at ff_hot |
+| range_change_ab, range_change_ba (project rows) | uA | at most 10 | 0.8, 4.4 | 0.4, 3.5 | 1.6, 7.1 | met |
+| step_overshoot_a, step_overshoot_b (project rows) | % | at most 10 | 0.01, 0.05 | 0.02, 0.04 | 0.01, 0.07 | met |
+| model | dB | within 0.5 | | | | not built yet |
 
 ![Current gain of the whole filter at tt in both ranges](doc/response_tt.png)
 
-The plot is written by `make plots` (doc/plot_response.py) from the ac bench at tt; its title names the run.
-
-The one biquad alone, loaded by the next biquad's input (`signoff run signoff/biquad.toml`, schematic), has
-fc_a of 58.4 MHz at tt and 46.7 MHz at ss_cold.
+The response plot is written by `make plots` (doc/plot_response.py) from the ac bench at tt on the
+extracted biquad; its title names the run. The drawn biquad (182 by 227 um, DRC clean in the kit's KLayout
+deck and Magic's full rules, LVS matched, `signoff run signoff/biquad.toml` gives SIGNOFF PASS) is shown in
+`doc/biquad_layout.png`, written by `make layout_plot`. One biquad alone, loaded by the next biquad's input,
+has fc_a of 54.9, 44.3 and 63.9 MHz extracted at tt, ss_cold and ff_hot.
 
 Rows that are still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Runs outside CI (crossings, mismatch at the extreme corners, the VCM source impedance, the conveyor alone,
+THD against VCM and IREF) are make targets of `mk/records.mk`, recorded in `doc/design_review.rst`.
+
+IREF must be within 10% of 25 uA. THD meets its row over that range at tt (`make thd_references`).
 
 ## Tools and set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy and pytest, GNU
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout, Python 3 with numpy,
+scipy and pytest (matplotlib for `make plots`), GNU
 make, and `signoff`, the project's sign-off tool. `signoff run` prints a verdict on its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -84,18 +96,24 @@ Run the tests of the measurement package:
 
     python3 -m pytest -q
 
-`make signoff` runs both configurations whole, as CI does (`.ci/run`). `make blocks` runs the block benches
-that stay outside CI (the conveyor alone, the range switch at ss_cold, the VCM check); their results are
-recorded in `doc/design_review.rst`.
+`make signoff` runs both configurations whole, as CI does (`.ci/run`); `make` alone builds the netlists
+and the layout. The records outside CI are `make crossings`, `make mismatch_corners`, `make vcm_sweep`,
+`make conveyor_corners`, `make thd_references` and, for one block at one corner, `make ccii_block`,
+`make capbank_ron` or `make bias_block` with `CORNER=ss_cold` (tt by default). `make reference` builds the
+filter with ideal conveyors, a design aid that is never part of the IP.
 
-## Layout of the tree
+## Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (ccii, capbank, bias) as xschem schematics and symbols, typed out by `generate_cells.py` |
 | spice/ | the biquad and the top level, hand-written SPICE |
+| mag/ | the Magic Tcl script that draws the biquad |
 | benches/ | ngspice decks, one a bench |
-| bqmeas/ | measurement package (fc, attenuation, noise pick, THD, tone gain, loop margins, headroom) |
+| bqmeas/ | measurement package (fc, attenuation, noise pick, THD, tone gain, loop margins, headroom, device margins, transients, record tables) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration that adds the crossings and the block benches to the filter's |
+| reference/ | the ideal-conveyor reference deck, outside the IP |
+| mk/ | make rules for the netlists, the layout and the records |
 | tests/ | pytest tests, test inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, plots and their scripts |
