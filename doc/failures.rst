@@ -148,3 +148,27 @@ Layout, first drawing
    - Wires from both sides in one channel broke met3 spacing. Each side now has its own channel.
    - The input pair's dummies had their gates on VSS and were not dropped by LVS. Their gates go to cs.
    - The switches N1 and N2 extracted at W = 8 um in place of 10 um, from Tcl integer division.
+
+THD with mismatch (open)
+   thd_a with mismatch misses in one of 60 samples (sample 23 at ss_cold, -38.9 dB on the extracted biquad).
+   In that sample node A of biquad 2 sits far enough below VCM that the last filter conveyor's tail nears
+   V_DSsat on the negative peak. Attempts:
+
+   - PX and PZ units from 2.5 um by 0.15 um (regular Vt) to 3.5 um by 0.5 um (lvt): node A of biquad 2
+     went from 28.4 to 16.0 mV (one sigma) at ss_cold, and thd_a with mismatch from -36.8 to -38.5 dB.
+   - PX and PZ at 4 um by 0.45 um with CC at 6 um: all 60 samples met -40 dB on the schematic (worst -41.5
+     dB at ss_cold), but the extracted biquad gave -38.4 dB in sample 23, and six samples missed.
+   - NB and NP set for the extracted sink current and CC at 5.5 um: one sample misses, at -38.9 dB.
+
+   A native-Vt pair (nfet_03v3_nvt) would give the tail its room, but its V_GS of -0.04 to -0.39 V over
+   the corners would leave the pair itself without drain voltage, so it was not tried in the circuit.
+
+Device margin of PX at ff_hot (open)
+   PX of the last filter conveyor, at 130 uA, sits 27.9 mV above V_DSsat at ff_hot on the extracted biquad,
+   against 50 mV. PX and its cascode share 0.97 V at ff_hot and need 0.87 V of V_DSsat between them, and THD
+   at ff_hot wants the spare on the cascode. Attempts:
+
+   - VPC diode at 1.45 um, extracted: PX 46 mV, but thd_a at ff_hot -39.7 dB.
+   - Cascodes at 5 um with VPC at 1.45 um and PX at 3.5 um by 0.5 um, schematic with CC at 6 um: PX 62 mV,
+     cascode 79 mV, thd_a at ff_hot -39.2 dB.
+   - PX at 4.5 um by 0.45 um, schematic with CC at 6 um: PX 126 mV, cascode 45 mV, thd_a at ff_hot -37.7 dB.
