@@ -163,8 +163,9 @@ signoff/wispbq.toml`` run on the extracted biquad. All runs are of 2026-12-24.
      - medium
      - None needed. The biquad has no loop of its own, so the four conveyor loops stay in loop_pm and
        loop_gm.
-     - Step bench, extracted: overshoot at most 0.07% in both ranges at every corner, 2% settling 124 to 180
-       ns in range A because of the keepers' tail (failure notes). Rows loop_pm and loop_gm, extracted: at
+     - Step bench, extracted: overshoot at most 0.07% in both ranges at every corner (project rows
+       step_overshoot_a and step_overshoot_b), 2% settling 101 to 190 ns in range A, because of the
+       keepers' tail (failure notes), and 40 to 57 ns in range B. Rows loop_pm and loop_gm, extracted: at
        least 49.4 deg and 10.4 dB at ss_cold.
    * - L8
      - The drawn biquad's sink units (two fingers of half width) carry 6% less than the schematic.

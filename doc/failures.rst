@@ -132,8 +132,8 @@ Sink current lower in the layout
 
 Keepers slow range A
    The keepers K1 and K2 hang about 100 kOhm in series with C1B and C2B on nodes A and B. The step response
-   in range A has a tail of about 3% of the peak with a time constant of about 200 ns, so 2% settling is 124
-   to 180 ns. The first change from A to B is clean only about 2 us after power-up. At 600 ns it still
+   in range A has a tail of about 3% of the peak with a time constant of about 200 ns, so 2% settling is 101
+   to 190 ns (step bench, extracted). The first change from A to B is clean only about 2 us after power-up. At 600 ns it still
    throws 71 uA at ss_cold.
 
 Load fingers too narrow for the layout's buses

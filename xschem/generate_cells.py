@@ -149,7 +149,7 @@ def ccii():
     sheet.title(400, 0, "INPUT PAIR AND LOAD")
     sheet.fet("pfet_01v8", "M3", 480, 140, "g", "dl", "VDD", "VDD", 3, 0.15, 2)
     sheet.reason(660, 115, "Regular Vt, so its V_SD, which is V_SG of PX, stays clear of V_DSsat at ff_hot. "
-                 "Short L puts the mirror pole above 2 GHz. gm(pair) is 3.5 gm(load).")
+                 "Short L puts the mirror pole above 2 GHz. gm(pair) is 3 to 3.3 gm(load).")
     sheet.fet("pfet_01v8", "M4", 980, 140, "dl", "dl", "VDD", "VDD", 3, 0.15, 2)
     sheet.reason(1160, 115, "Diode on the XS side, matched to M3.")
     sheet.fet("nfet_01v8_lvt", "M1", 480, 320, "g", "Y", "cs", "VSS", 16, 0.25, 4)
