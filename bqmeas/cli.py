@@ -172,34 +172,36 @@ def read_text(args, file):
         raise MeasureError(f"{path}: no such file") from None
 
 
-def chosen_devices(args, file):
+def netlist_nets(args):
+    if args.nets and not args.netlist:
+        raise MeasureError("--nets needs --netlist to find the devices' drains and sources")
+    return instance_nets(read_text(args, args.netlist)) if args.netlist else {}
+
+
+def chosen_devices(args, file, nets):
     devices = carrying(parse_show(read_text(args, file), file), args.least_current)
-    if args.nets:
-        if not args.netlist:
-            raise MeasureError("--nets needs --netlist to find the devices' drains and sources")
-        devices = on_nets(devices, instance_nets(read_text(args, args.netlist)), args.nets)
-    return devices
+    return on_nets(devices, nets, args.nets) if args.nets else devices
 
 
 def run_margins(args):
-    device, least = worst(chosen_devices(args, args.file))
-    name = instance_of(device["name"]) or device["name"]
+    nets = netlist_nets(args)
+    device, least = worst(chosen_devices(args, args.file, nets))
     label = device["name"].split(".")
     where = ".".join(label[1:-1]) if len(label) > 2 else device["name"]
-    if args.netlist:
-        terminals = instance_nets(read_text(args, args.netlist)).get(name)
-        if terminals:
-            where += " (drain {}, gate {}, source {})".format(*terminals)
+    terminals = nets.get(instance_of(device["name"]) or "")
+    if terminals:
+        where += " (drain {}, gate {}, source {})".format(*terminals)
     return [(f"{args.name}_mv", 1e3 * least), (f"{args.name}_device", where)]
 
 
 def run_headroom(args):
     table = load(args, args.file, scale=False)
     if args.show:
-        # margins of the chosen devices, one show file for each supply step
-        slack = [worst(chosen_devices(args, args.show.format(vdd=vdd)))[1] for vdd in table.real("vdd")]
         if "margin_v" in table.index:
             raise MeasureError(f"{table.path}: the table has its own margin_v column, so --show is ambiguous")
+        # margins of the chosen devices, one show file for each supply step
+        nets = netlist_nets(args)
+        slack = [worst(chosen_devices(args, args.show.format(vdd=vdd), nets))[1] for vdd in table.real("vdd")]
         table = Table(table.path, list(table.names) + ["margin_v"], list(table.columns) + [np.array(slack)])
     lowest, gain_ref, margin_ref, ended = headroom(table, args.ref_vdd, args.limit_db, args.margin_v)
     figures = [("vdd_min_v", lowest), ("gain_ref_db", gain_ref), ("margin_ref_v", margin_ref)]
@@ -225,14 +227,19 @@ def run_records(args):
     return []
 
 
-def run_change(args):
-    suffix = figure_name(args.name, "--name")
+def timed_run(args, column, window, what):
+    """Table, time, output, the named column and the window of a transient, checked."""
     table = load(args, args.file)
     time = table.expect_scale("time")
-    output = table.real(args.out)
-    control = table.real(args.range)
-    start, stop = args.settled
-    check_window(time, start, stop, "settled")
+    output, other = table.real(args.out), table.real(column)
+    start, stop = window
+    check_window(time, start, stop, what)
+    return table, time, output, other, start, stop
+
+
+def run_change(args):
+    suffix = figure_name(args.name, "--name")
+    table, time, output, control, start, stop = timed_run(args, args.range, args.settled, "settled")
     try:
         change = edge_before(time, control, start, DIRECTION[args.edge], args.range)
         late = [at for at, _ in edges(time, control) if start < at <= stop]
@@ -247,12 +254,7 @@ def run_change(args):
 
 def run_step(args):
     suffix = figure_name(args.name, "--name")
-    table = load(args, args.file)
-    time = table.expect_scale("time")
-    output = table.real(args.out)
-    source = table.real(args.source)
-    start, stop = args.final
-    check_window(time, start, stop, "final")
+    table, time, output, source, start, stop = timed_run(args, args.source, args.final, "final")
     try:
         step = edge_before(time, source, start, DIRECTION[args.edge], args.source)
         overshoot, settle = step_response(time, output, step, start, stop, args.band)
@@ -268,6 +270,10 @@ def parser():
     top.add_argument("--dir", dest="top_dir", metavar="DIR", help="folder of the data files (default $SIGNOFF_DIR or .)")
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="folder of the data files (default $SIGNOFF_DIR or .)")
+    devices = argparse.ArgumentParser(add_help=False)
+    devices.add_argument("--netlist", help="netlist that names each device's drain, gate and source")
+    devices.add_argument("--nets", nargs="+", help="only devices with a drain or source on these nets")
+    devices.add_argument("--least-current", type=positive, default=0.5e-6)
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("response", parents=[common], help="fc, peak gain and 5 fc attenuation")
@@ -306,22 +312,17 @@ def parser():
     command.add_argument("--probe", nargs=3, action="append", required=True, metavar=("NAME", "VFILE", "IFILE"))
     command.set_defaults(run=run_loop)
 
-    command = commands.add_parser("headroom", parents=[common], help="lowest supply that keeps the gain")
+    command = commands.add_parser("headroom", parents=[common, devices], help="lowest supply that keeps the gain")
     command.add_argument("file")
     command.add_argument("--ref-vdd", type=positive, required=True)
     command.add_argument("--limit-db", type=positive, required=True)
     command.add_argument("--margin-v", type=finite, required=True)
     command.add_argument("--show", help="show file of each step, as a pattern with {vdd}")
-    command.add_argument("--netlist")
-    command.add_argument("--nets", nargs="+")
-    command.add_argument("--least-current", type=positive, default=0.5e-6)
     command.set_defaults(run=run_headroom)
 
-    command = commands.add_parser("margins", parents=[common], help="least V_DS - V_DSsat of the devices that carry current")
+    command = commands.add_parser("margins", parents=[common, devices],
+                                  help="least V_DS - V_DSsat of the devices that carry current")
     command.add_argument("file")
-    command.add_argument("--netlist")
-    command.add_argument("--nets", nargs="+")
-    command.add_argument("--least-current", type=positive, default=0.5e-6)
     command.add_argument("--name", default="margin")
     command.set_defaults(run=run_margins)
 
