@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .headroom import headroom
+from .linearity import compression, intermod, tone_point
 from .loop import check_injection, loop_gain, margins
 from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, worst
 from .records import corner_table, spread_table
@@ -263,6 +264,48 @@ def run_step(args):
     return [(f"overshoot_{suffix}_pct", overshoot), (f"settling_{suffix}_ns", settle * 1e9)]
 
 
+def run_amplitude(args):
+    suffix = figure_name(args.name, "--name")
+    rows = []
+    for drive, file in args.point:
+        drive = positive(drive)
+        table = load(args, file)
+        time = table.expect_scale("time")
+        signal = table.real(args.vector)
+        try:
+            gain, distortion = tone_point(time, signal, args.freq, args.periods, args.harmonics, drive)
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}, {args.vector}: {error}") from None
+        rows.append((drive, gain, distortion))
+    rows.sort()
+    if args.out:
+        lines = ["drive_ua gain_db thd_db"]
+        lines += [f"{1e6 * drive:.6g} {gain:.4f} {distortion:.4f}" for drive, gain, distortion in rows]
+        Path(args.out).write_text("\n".join(lines) + "\n")
+    point = compression([row[0] for row in rows], [row[1] for row in rows])
+    figures = [(f"gain_{suffix}_db", rows[0][1])]
+    for drive, gain, distortion in rows:
+        figures.append((f"thd_{suffix}_{1e6 * drive:.6g}ua_db".replace(".", "p"), distortion))
+    if point is None:
+        figures.append((f"compression_{suffix}_ua", f"above {1e6 * rows[-1][0]:.6g}"))
+    else:
+        figures.append((f"compression_{suffix}_ua", 1e6 * point))
+    return figures
+
+
+def run_intermod(args):
+    suffix = figure_name(args.name, "--name")
+    table = load(args, args.file)
+    time = table.expect_scale("time")
+    signal = table.real(args.vector)
+    try:
+        result = intermod(time, signal, args.base, args.tone[0], args.tone[1], args.periods, args.drive)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}, {args.vector}: {error}") from None
+    return [(f"gain_{suffix}_db", result["gain_db"]), (f"im3_{suffix}_dbc", result["im3_dbc"]),
+            (f"iip3_{suffix}_ua", result["iip3_ua"])]
+
+
 # ARGUMENTS
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m bqmeas",
@@ -365,6 +408,28 @@ def parser():
     command.add_argument("--band", type=positive, required=True)
     command.add_argument("--name", required=True)
     command.set_defaults(run=run_step)
+
+    command = commands.add_parser("amplitude", parents=[common],
+                                  help="gain and THD against drive, with the 1 dB compression point")
+    command.add_argument("--vector", required=True)
+    command.add_argument("--freq", type=positive, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--harmonics", type=int, default=9)
+    command.add_argument("--point", nargs=2, action="append", required=True, metavar=("DRIVE", "FILE"),
+                         help="input peak in A and the run at that drive")
+    command.add_argument("--name", required=True)
+    command.add_argument("--out", help="table of drive, gain and THD")
+    command.set_defaults(run=run_amplitude)
+
+    command = commands.add_parser("intermod", parents=[common], help="two-tone third-order intermodulation")
+    command.add_argument("file")
+    command.add_argument("--vector", required=True)
+    command.add_argument("--base", type=positive, required=True, help="frequency grid of the tones, Hz")
+    command.add_argument("--tone", type=int, nargs=2, required=True, metavar=("N1", "N2"))
+    command.add_argument("--periods", type=int, required=True, help="periods of the base in the window")
+    command.add_argument("--drive", type=positive, required=True, help="peak of each input tone, A")
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=run_intermod)
     return top
 
 
