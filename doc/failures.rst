@@ -172,3 +172,34 @@ Device margin of PX at ff_hot (open)
    - Cascodes at 5 um with VPC at 1.45 um and PX at 3.5 um by 0.5 um, schematic with CC at 6 um: PX 62 mV,
      cascode 79 mV, thd_a at ff_hot -39.2 dB.
    - PX at 4.5 um by 0.45 um, schematic with CC at 6 um: PX 126 mV, cascode 45 mV, thd_a at ff_hot -37.7 dB.
+
+   A fourth set of runs measured the trade directly (``signoff sim signoff/wispbq.toml thd margins --corner
+   ff_hot --samples 0``, extracted biquad, 2026-12-24), with the VPC diode width and the IBX current of
+   biquad 2 varied:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - VPC diode W, IBX of biquad 2
+        - PX margin, mV
+        - cascode margin, mV
+        - thd_a at ff_hot, dB
+      * - 1.55 um, 13 uA (as built)
+        - 27.9
+        - 73.7
+        - -40.5
+      * - 1.40 um, 13 uA
+        - 55.4
+        - 46.0
+        - -39.3
+      * - 1.55 um, 15 uA
+        - 10.7
+        - 34.5
+        - -41.1
+
+   The two margins add up to about 101 mV at 130 uA whatever the VPC diode, and THD at ff_hot follows the
+   cascode's share, which fits the cascode seeing the swing of node A at X. Both margins reach 50 mV only
+   near a 50/50 split, where thd_a at ff_hot is about -39.5 dB and the locked row fails. More X current buys
+   THD but takes the margin of both devices. Wider PX or cascode units lower V_DSsat, but their gates and
+   drains add to the capacitance of G and X, and THD fell in both earlier attempts. The row stays open with
+   its best figure that keeps thd_a, 27.9 mV.
