@@ -163,6 +163,12 @@ THD with mismatch (open)
    A native-Vt pair (nfet_03v3_nvt) would give the tail its room, but its V_GS of -0.04 to -0.39 V over
    the corners would leave the pair itself without drain voltage, so it was not tried in the circuit.
 
+   A fourth attempt widened the tail, with VCM 50 mV low at ss_cold standing in for the offset of node A
+   (``signoff sim crossings/crossings.toml thd --corner ss_cold_vcm_low,ss_cold --samples 0``, extracted
+   biquad, 2026-12-24). Tail units of 7, 9 and 11 um gave thd_a of -37.6, -37.5 and -37.4 dB with VCM low
+   and -44.2, -43.8 and -43.4 dB at ss_cold. The tail's V_DSsat is therefore not what limits THD there, and
+   the tail stays at 7 um.
+
 Device margin of PX at ff_hot (open)
    PX of the last filter conveyor, at 130 uA, sits 27.9 mV above V_DSsat at ff_hot on the extracted biquad,
    against 50 mV. PX and its cascode share 0.97 V at ff_hot and need 0.87 V of V_DSsat between them, and THD
