@@ -118,3 +118,75 @@ thd_references: netlists layout
 	    --note "From \`signoff sim $(RECORDS_CONFIG) thd --samples 0\` on the extracted biquad. VCM is moved by 50 mV at ss_cold, and IREF by 10% (22.5 and 27.5 uA) at tt." \
 	    --out build/records/thd_references.md
 	@cat build/records/thd_references.md
+
+# TEMPERATURE ON THE TRANSISTORS, tt, 1.8 V, nominal passives, extracted biquad
+# Each point is a corner of records/temperature.toml; tt itself is the 27 C point.
+TEMPERATURE_CONFIG := records/temperature.toml
+TEMPERATURE_POINTS := tt_m40=-40 tt_m20=-20 tt_0=0 tt_20=20 tt=27 tt_45=45 tt_65=65 tt_85=85 tt_105=105 tt_125=125
+TEMPERATURE_CORNERS := $(subst $(space),$(comma),$(foreach point,$(TEMPERATURE_POINTS),$(firstword $(subst =, ,$(point)))))
+TEMPERATURE_RUN := signoff sim $(TEMPERATURE_CONFIG) ac noise --corner $(TEMPERATURE_CORNERS) --samples 0 -j 2
+TEMPERATURE_FIGURES := ac.fc_a_mhz ac.fc_b_mhz ac.gain_a_db ac.gain_b_db noise.noise_a_pa noise.noise_b_pa
+PLOT := PYTHONPATH=. python3
+
+.PHONY: temperature datasheet_plots datasheet_runs
+
+temperature:
+	@rm -f build/records/temperature.log
+	@$(MAKE) --no-print-directory build/records/temperature.log
+	python3 -m bqmeas.series rows build/records/temperature.log $(TEMPERATURE_FIGURES:%=--figure %) \
+	    $(TEMPERATURE_POINTS:%=--row %) --heading "Temperature (C)" --cell biquad --cell bias \
+	    --title "Centre frequency, midband gain and input noise at the centre against temperature" \
+	    --run "make temperature" \
+	    --note "From \`$(TEMPERATURE_RUN)\`, at tt and 1.8 V with typical passives, so the resistors and capacitors follow temperature through their own coefficients alone." \
+	    --out doc/records/temperature.md
+	$(PLOT) doc/plots/fc_temperature.py build/records/temperature.log doc/figures/fc_temperature.png \
+	    --run "make temperature: $(TEMPERATURE_RUN)" $(TEMPERATURE_POINTS:%=--point %)
+	@cat doc/records/temperature.md
+
+# DATASHEET RUNS
+# A log is renamed into place only when signoff sim ran to its end, so a run cut short is made again. A
+# status of 1 (a missed row) still leaves a log, and each plot script stops on any run that failed.
+DATASHEET_AC_RUN := signoff sim signoff/wispbq.toml ac --corner $(THREE_CORNERS) --samples 0 -j 2
+DATASHEET_TT_RUN := signoff sim signoff/wispbq.toml noise stability function --corner tt --samples 0 -j 2
+DATASHEET_LOGS := build/records/datasheet_ac.log build/records/datasheet_tt.log build/records/temperature.log \
+    build/records/vcm_sweep.log
+
+build/records/temperature.log: | netlists layout
+	@mkdir -p $(@D) && rm -f $@.part
+	@echo "$(TEMPERATURE_RUN)"
+	@$(call records_sim,$@.part,--out build/records/temperature,$(TEMPERATURE_RUN))
+	@mv $@.part $@
+
+build/records/datasheet_ac.log: | netlists layout
+	@mkdir -p $(@D) && rm -f $@.part
+	@echo "$(DATASHEET_AC_RUN)"
+	@$(call records_sim,$@.part,--out build/records/datasheet_ac,$(DATASHEET_AC_RUN))
+	@mv $@.part $@
+
+build/records/datasheet_tt.log: | netlists layout
+	@mkdir -p $(@D) && rm -f $@.part
+	@echo "$(DATASHEET_TT_RUN)"
+	@$(call records_sim,$@.part,--out build/records/datasheet_tt,$(DATASHEET_TT_RUN))
+	@mv $@.part $@
+
+build/records/vcm_sweep.log:
+	$(MAKE) --no-print-directory vcm_sweep
+
+datasheet_runs: $(DATASHEET_LOGS)
+
+# DATASHEET CURVES
+# Plots are made from the logs above when they exist; remove a log, or make its record target, for new runs.
+datasheet_plots: $(DATASHEET_LOGS)
+	$(PLOT) doc/plots/response_corners.py build/records/datasheet_ac.log doc/figures/response_corners.png \
+	    --run "$(DATASHEET_AC_RUN)"
+	$(PLOT) doc/plots/noise_spectrum.py build/records/datasheet_tt.log doc/figures/noise_tt.png \
+	    --run "$(DATASHEET_TT_RUN)"
+	$(PLOT) doc/plots/loop_gain.py build/records/datasheet_tt.log doc/figures/loop_gain_tt.png \
+	    --run "$(DATASHEET_TT_RUN)"
+	$(PLOT) doc/plots/range_change.py build/records/datasheet_tt.log doc/figures/range_change_tt.png \
+	    --run "$(DATASHEET_TT_RUN)"
+	$(PLOT) doc/plots/fc_vcm.py build/records/vcm_sweep.log doc/figures/fc_vcm.png \
+	    --run "make vcm_sweep: $(RECORDS_SIM) vcm_check --corner $(THREE_CORNERS) --at rvcm=0,2,5,10,20 --samples 0"
+	$(PLOT) doc/plots/fc_temperature.py build/records/temperature.log doc/figures/fc_temperature.png \
+	    --run "make temperature: $(TEMPERATURE_RUN)" $(TEMPERATURE_POINTS:%=--point %)
+	@ls -l doc/figures

@@ -1,0 +1,34 @@
+# Typical curves
+
+The curves of the datasheet are PNG files in doc/figures. Each is drawn by a script in doc/plots from the log and run folder of one `signoff sim` run, and its title names that run, the biquad netlist and the date of the log. The scripts stop on a run that failed or is missing from its log, so a figure is never drawn from part of a run. `make datasheet_plots` draws them all, and first makes any of the logs below that is missing. The plots need matplotlib, which CI does not install, so they are never made in CI.
+
+| Figure | Script | Run | Biquad |
+|---|---|---|---|
+| response_corners.png | response_corners.py | `signoff sim signoff/wispbq.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 2` | extracted |
+| noise_tt.png | noise_spectrum.py | `signoff sim signoff/wispbq.toml noise stability function --corner tt --samples 0 -j 2` | extracted |
+| loop_gain_tt.png | loop_gain.py | the same run, stability bench | extracted |
+| range_change_tt.png | range_change.py | the same run, function bench | extracted |
+| fc_vcm.png | fc_vcm.py | `make vcm_sweep` | schematic |
+| fc_temperature.png | fc_temperature.py | `make temperature` | extracted |
+
+The layout figure (doc/biquad_layout.png) comes from `make layout_plot` and is not remade here. thd_amplitude.py is not part of `make datasheet_plots`. It draws THD against input amplitude from a two-column table with a header line (amplitude in A, THD in dB), for the long sweeps of the model once they exist, and takes the source of the sweep (model, schematic or extracted) and its date on the command line.
+
+## Runs of 2026-12-24
+
+Every run below had the extracted biquad and the bias mirror as its schematic, except the VCM sweep, which runs both as schematics. Run times are on this machine with `-j 2`.
+
+| Target | Runs | Time |
+|---|---|---|
+| `make temperature` | ac and noise at 10 temperatures | 106 s |
+| build/records/datasheet_ac.log | ac at tt, ss_cold, ff_hot | 21 s |
+| build/records/datasheet_tt.log | noise, stability, function at tt | 113 s |
+| `make vcm_sweep` | vcm_check at 3 corners and 5 impedances | 27 s |
+| `make datasheet_plots`, logs present | plots alone | 10 s |
+
+## Temperature
+
+The table is in the record "Centre frequency, midband gain and input noise at the centre against temperature", made by `make temperature` at tt and 1.8 V with typical passives. Between -40 C and 125 C we see:
+
+- fc_a falls from 53.19 to 48.84 MHz (+2.5% and -5.9% about its 51.89 MHz at 27 C), and fc_b from 25.52 to 23.69 MHz (+2.3% and -5.0%). The resistor coefficients alone (res_high_po, tc1 0.514e-3 and tc2 1.22e-6) raise R by about 6% from 27 C to 125 C, so most of the drift is the poly resistors and not the conveyors.
+- The midband gain moves by 0.34 dB in range A (16.16 to 16.50 dB) and 0.13 dB in range B.
+- The input noise at the centre rises from 12.4 to 16.9 pA/rtHz in range A and from 11.2 to 15.1 pA/rtHz in range B. It stays below the 25 pA/rtHz limit everywhere. The 15 pA/rtHz stretch goal is stated at typical (27 C) only, where it is met, and range A passes 15 pA/rtHz from 65 C up.
