@@ -53,19 +53,28 @@ def run_folder(path):
 
 
 def schematic_cells(path):
-    """The cells that ran as schematics, a list for each closing line of signoff sim in the log."""
-    lists = []
+    """The run folder and the cells that ran as schematics, for each closing line of signoff sim in the log."""
+    runs = []
     for match in closing_lines(path):
         words = match["cells"] or ""
         if re.search(r" and \d+ more$", words):
             raise MeasureError(f"{path}: the list of schematic cells is cut short ({words})")
-        lists.append([name.strip() for name in words.split(",") if name.strip()])
-    return lists
+        runs.append((Path(match["folder"].strip()), [name.strip() for name in words.split(",") if name.strip()]))
+    return runs
 
 
 def netlist_of(path, name):
     """'schematic' or 'extracted' for one cell, the same in every signoff sim run of the log."""
-    kinds = {"schematic" if name in cells else "extracted" for cells in schematic_cells(path)}
+    kinds = set()
+    for folder, cells in schematic_cells(path):
+        if name in cells:
+            kinds.add("schematic")
+            continue
+
+        # A cell missing from the list may just be misspelt, so its extraction must be beside the runs
+        if not (folder.parent / "cells" / name).is_dir():
+            raise MeasureError(f"{path}: {name} is neither among the schematics nor extracted in {folder.parent}")
+        kinds.add("extracted")
     if len(kinds) > 1:
         raise MeasureError(f"{path}: {name} ran as a schematic in some runs and extracted in others")
     return kinds.pop()

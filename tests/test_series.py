@@ -68,10 +68,29 @@ def test_sweep_needs_points(tmp_path):
 
 
 # NETLISTS OF THE RUNS
-def test_netlist_from_closing_line():
-    assert netlist_of(TEMPERATURE, "biquad") == "extracted"
+def extracted_log(tmp_path, text):
+    """A copy of the temperature log whose runs sit in tmp_path, beside an extracted biquad."""
+    (tmp_path / "run" / "cells" / "biquad").mkdir(parents=True)
+    log = tmp_path / "signoff.log"
+    log.write_text(text.replace("build/records/temperature/spec", str(tmp_path / "run" / "spec")))
+    return log
+
+
+def test_netlist_from_closing_line(tmp_path):
+    log = extracted_log(tmp_path, TEMPERATURE.read_text())
+    assert netlist_of(log, "biquad") == "extracted"
+    assert netlist_of(log, "bias") == "schematic"
     assert netlist_of(SWEEP, "biquad") == "schematic"
-    assert netlist_of(SWEEP, "bias") == "schematic"
+
+
+def test_netlist_needs_extraction(tmp_path):
+    log = extracted_log(tmp_path, TEMPERATURE.read_text())
+    with pytest.raises(MeasureError, match="neither among the schematics nor extracted"):
+        netlist_of(log, "biqaud")
+    bare = tmp_path / "bare.log"
+    bare.write_text(log.read_text().replace(str(tmp_path / "run"), str(tmp_path / "bare")))
+    with pytest.raises(MeasureError, match="neither among the schematics nor extracted"):
+        netlist_of(bare, "biquad")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -82,14 +101,16 @@ def test_netlist_from_closing_line():
      "in some runs and extracted in others"),
 ])
 def test_netlist_unknown_fails(tmp_path, old, new, message):
+    text = TEMPERATURE.read_text()
+    assert old in text
     with pytest.raises(MeasureError, match=message):
-        netlist_of(garbled(tmp_path, TEMPERATURE, old, new), "biquad")
+        netlist_of(extracted_log(tmp_path, text.replace(old, new)), "biquad")
 
 
 # TABLE, A CORNER A ROW
 def test_rows_table(tmp_path):
     out = tmp_path / "table.md"
-    result = rows(str(TEMPERATURE), "--figure", "ac.fc_b_mhz", "--figure", "noise.noise_b_pa",
+    result = rows(str(extracted_log(tmp_path, TEMPERATURE.read_text())), "--figure", "ac.fc_b_mhz", "--figure", "noise.noise_b_pa",
                   "--row", "tt_125=125", "--row", "tt_m40=-40", "--heading", "Temperature (C)",
                   "--cell", "biquad", "--cell", "bias", "--title", "Test", "--run", "make test", "--date", "2026-01-02",
                   "--out", str(out))

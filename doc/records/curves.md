@@ -11,7 +11,7 @@ The curves of the datasheet are PNG files in doc/figures. Each is drawn by a scr
 | fc_vcm.png | fc_vcm.py | `make vcm_sweep` | schematic |
 | fc_temperature.png | fc_temperature.py | `make temperature` | extracted |
 
-The layout figure (doc/biquad_layout.png) comes from `make layout_plot` and is not remade here. thd_amplitude.py is not part of `make datasheet_plots`. It draws THD against input amplitude from a two-column table with a header line (amplitude in A, THD in dB), for the long sweeps of the model once they exist, and takes the source of the sweep (model, schematic or extracted) and its date on the command line.
+The layout figure (doc/biquad_layout.png) comes from `make layout_plot` and is not remade here. thd_amplitude.py is not part of `make datasheet_plots`. It draws THD, and the gain where the table has it, against the input amplitude from the table that `python3 -m bqmeas amplitude --out` writes (drive_ua, gain_db, thd_db). It is meant for the long sweeps of the model once they exist, and takes the source of the sweep (model, schematic or extracted) and the date of its run on the command line. It has only been tried on a table typed in for the purpose.
 
 ## Runs of 2026-12-24
 
@@ -19,11 +19,9 @@ Every run below had the extracted biquad and the bias mirror as its schematic, e
 
 | Target | Runs | Time |
 |---|---|---|
-| `make temperature` | ac and noise at 10 temperatures | 106 s |
-| build/records/datasheet_ac.log | ac at tt, ss_cold, ff_hot | 21 s |
-| build/records/datasheet_tt.log | noise, stability, function at tt | 113 s |
-| `make vcm_sweep` | vcm_check at 3 corners and 5 impedances | 27 s |
-| `make datasheet_plots`, logs present | plots alone | 10 s |
+| `make temperature` | ac and noise at 10 temperatures, table and plot | 106 s and 120 s |
+| `make datasheet_plots`, temperature log present | ac at tt, ss_cold and ff_hot (21 s), noise, stability and function at tt (113 s), `make vcm_sweep` (27 s), plots | 173 s |
+| `make datasheet_plots`, every log present | plots alone | 9 s |
 
 ## Temperature
 
