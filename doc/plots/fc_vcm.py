@@ -1,6 +1,6 @@
-from plotting import CORNER_COLOURS, RANGES, arguments, caption, figure, finish, main
 from bqmeas.series import sweep_series
 from bqmeas.table import MeasureError
+from plotting import CORNER_COLOURS, RANGES, arguments, caption, figure, finish, main
 
 
 def draw(args):
