@@ -7,31 +7,31 @@ iref 0 iref 25u
 rref iref 0 1meg
 
 * MIRROR
-xdut iref out1 out2 out3 out4 out5 out6 out7 out8 vdd 0 bias
+xdut iref ibp_in1 ibx_in1 ibp_fil1 ibx_fil1 ibp_in2 ibx_in2 ibp_fil2 ibx_fil2 vdd 0 bias
 
 * BIAS DIODES OF IBP AND IBX, as drawn in ccii
-vm1 d1 out1 0
+vm1 d1 ibp_in1 0
 xd1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm2 d2 out2 0
+vm2 d2 ibx_in1 0
 xd2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm3 d3 out3 0
+vm3 d3 ibp_fil1 0
 xd3 d3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm4 d4 out4 0
+vm4 d4 ibx_fil1 0
 xd4 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm5 d5 out5 0
+vm5 d5 ibp_in2 0
 xd5 d5 d5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm6 d6 out6 0
+vm6 d6 ibx_in2 0
 xd6 d6 d6 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm7 d7 out7 0
+vm7 d7 ibp_fil2 0
 xd7 d7 d7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vm8 d8 out8 0
+vm8 d8 ibx_fil2 0
 xd8 d8 d8 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -7,10 +7,13 @@ XSCHEM_RUN := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type m
 netlists: $(XSCHEM_NETLISTS) build/xschem/cells.spice
 
 # xschem can exit 1 without a netlist when HOME has no .xschem, so the rule makes it first.
+# A vectored unit row PX[3:0] is netlisted as XPX3 to XPX0, because ngspice cannot read
+# a device path with brackets in an @ vector (@m.xf.xpx[0]...).
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	$(XSCHEM_RUN) -o $(@D) -N $(@F) $< || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	sed -i -E 's/^([A-Za-z][A-Za-z0-9_]*)\[([0-9]+)\] /\1\2 /' $@
 
 # plain decks and block benches read the cells with their .subckt lines in force
 build/xschem/%.sub.spice: build/xschem/%.spice

@@ -106,7 +106,7 @@ filter with ideal conveyors, a design aid that is never part of the IP.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (ccii, capbank, bias) as xschem schematics and symbols, typed out by `generate_cells.py` |
+| xschem/ | leaf cells (ccii, capbank, bias) as xschem schematics and symbols |
 | spice/ | the biquad and the top level, hand-written SPICE |
 | mag/ | the Magic Tcl script that draws the biquad |
 | benches/ | ngspice decks, one a bench |
