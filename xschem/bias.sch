@@ -6,10 +6,10 @@ S {}
 E {}
 T {CWI and CWR are estimated wire loads, kept until
 the bias mirror is drawn. RC is wide for a low
-V_GS, so the output cascodes sit low.} 60 480 0 0 0.25 0.25 {}
-T {OC1 to OC8 are regular Vt, which lowers their sources, so
-they keep their margin at ss_cold. The W of the outputs was
-set by simulation for 10 uA.} 500 480 0 0 0.25 0.25 {}
+V_GS that lets the output cascodes sit low.} 60 480 0 0 0.25 0.25 {}
+T {OC1 to OC8 are regular Vt, which lowers their sources and
+keeps their margin at ss_cold. The W of the outputs was set
+by simulation for 10 uA.} 500 480 0 0 0.25 0.25 {}
 T {IBX_IN1 and IBX_FIL1 give 8 uA, because the swing of biquad
 1 is small. IBX_IN2 and IBX_FIL2 give 13 uA, because the
 conveyors of biquad 2 carry up to 28 uA of signal.} 1160 480 0 0 0.25 0.25 {}

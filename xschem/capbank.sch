@@ -9,8 +9,8 @@ at ss_cold. P1 and P2 have their source on VSS. They
 complete the transmission gates and conduct only once p1 or
 p2 rises.} 480 600 0 0 0.25 0.25 {}
 T {K1 and K2 hold the bottom plates at VSS in range A, so the
-change to range B moves no charge. They are long, so their
-100 kOhm stays far above the reactance of C1B and C2B at fc.} 1100 600 0 0 0.25 0.25 {}
+change to range B moves no charge. They are long to keep
+their 100 kOhm far above the reactance of C1B and C2B at fc.} 1100 600 0 0 0.25 0.25 {}
 N 180 90 180 0 {lab=VDD}
 N 340 90 340 0 {lab=VDD}
 N 180 310 180 560 {lab=VSS}

@@ -25,7 +25,7 @@ at ss_cold, where the pair leaves 0.13 V.} 660 630 0 0 0.25 0.25 {}
 T {NB and NP have no cascode, because at ff_hot V_GS
 leaves no room for two V_DSsat. Their W was set on
 the extracted biquad for 25 uA a sink unit.} 1420 630 0 0 0.25 0.25 {}
-T {NC is a long diode, so VNC sits one V_DSsat
+T {NC is a long diode that puts VNC one V_DSsat
 above the V_GS of the sinks. CN is a MOS
 capacitor that filters the reference noise the
 2.5x sink mirror would copy.} 1900 630 0 0 0.25 0.25 {}
