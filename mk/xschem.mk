@@ -30,6 +30,6 @@ schematic_plot: xschem/ccii.sch xschem/ccii.sym xschem/xschemrc
 	xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
 	    --command 'xschem zoom_full; xschem print svg build/xschem/ccii.svg 2400 1000; exit' xschem/ccii.sch
 	@test -s build/xschem/ccii.svg || { echo "xschem wrote no SVG of ccii" >&2; exit 1; }
-	python3 doc/plot_schematic.py build/xschem/ccii.svg doc/ccii_schematic.png \
+	python3 doc/plots/plot_schematic.py build/xschem/ccii.svg doc/figures/ccii_schematic.png \
 	    "ccii, schematic: make schematic_plot, $$(date +%F)"
-	@test -s doc/ccii_schematic.png
+	@test -s doc/figures/ccii_schematic.png
