@@ -4,13 +4,14 @@
 include mk/xschem.mk
 include mk/records.mk
 include mk/layout.mk
+include mk/model.mk
 
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
 TT_BENCHES := ac noise thd supply function step stability headroom margins
 
 .PHONY: all test signoff tt plots clean
 
-all: netlists
+all: netlists model
 
 test:
 	python3 -m pytest -q

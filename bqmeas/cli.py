@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .conveyors import split
+from .fit import fit_folder, write_params
 from .headroom import headroom
 from .loop import check_injection, loop_gain, margins
 from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, worst
@@ -263,6 +265,44 @@ def run_step(args):
     return [(f"overshoot_{suffix}_pct", overshoot), (f"settling_{suffix}_ns", settle * 1e9)]
 
 
+def run_fit(args):
+    folder = location(args)
+    prefix = f"ccii_{figure_name(args.name, '--name')}" if args.name else "ccii"
+    params, figures = fit_folder(folder, args.name)
+    write_params(folder / args.out, params, prefix)
+    return figures
+
+
+def run_compare(args):
+    model, reference = load(args, args.model), load(args, args.reference)
+    errors = []
+    for text in args.vector:
+        name, suffix = vector_suffix(text)
+        gains = []
+        for table in (model, reference):
+            try:
+                gains.append(response_figures(table.expect_scale("frequency"), table.complex(name))[1])
+            except MeasureError as error:
+                raise MeasureError(f"{table.path}, {name}: {error}") from None
+        errors.append((abs(gains[0] - gains[1]), suffix))
+    worst, suffix = max(errors)
+    return [(f"{args.name}_db", worst), (f"{args.name}_range", suffix)]
+
+
+def run_conveyors(args):
+    folder = location(args)
+    cells, biquad = split(read_text(args, args.netlist), read_text(args, args.schematic))
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = []
+    for name, lines in cells.items():
+        # The block benches take each conveyor under the name ccii, so an empty cell leaves them the netlist's.
+        text = [f".subckt ccii {lines[0].split(None, 2)[2]}"] + lines[1:] if lines else [f"* {name} is ccii itself"]
+        (folder / f"{name}.spice").write_text("\n".join(text) + "\n")
+        figures.append((f"{name}_devices", sum(1 for line in lines if line[0] in "xX")))
+    (folder / "biquad.spice").write_text("\n".join(biquad) + "\n")
+    return figures
+
+
 # ARGUMENTS
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m bqmeas",
@@ -289,6 +329,25 @@ def parser():
     command.add_argument("--vector", required=True, metavar="NAME:SUFFIX")
     command.add_argument("--spectrum", default="inoise_spectrum")
     command.set_defaults(run=run_noise)
+
+    command = commands.add_parser("fit", parents=[common], help="conveyor model parameters from its block bench")
+    command.add_argument("--out", default="model_params.spice", help="parameter file, in the data folder")
+    command.add_argument("--name", help="conveyor name, put into the parameter and figure names")
+    command.set_defaults(run=run_fit)
+
+    command = commands.add_parser("compare", parents=[common],
+                                  help="largest midband gain difference between two runs of the same vectors")
+    command.add_argument("model")
+    command.add_argument("reference")
+    command.add_argument("--vector", action="append", required=True, metavar="NAME:SUFFIX")
+    command.add_argument("--name", default="gain_err")
+    command.set_defaults(run=run_compare)
+
+    command = commands.add_parser("conveyors", parents=[common],
+                                  help="the conveyors cut from the biquad, and the biquad that calls them")
+    command.add_argument("netlist", help="netlist holding .subckt biquad")
+    command.add_argument("schematic", help="spice/biquad.spice, which names the conveyors and their nets")
+    command.set_defaults(run=run_conveyors)
 
     command = commands.add_parser("thd", parents=[common], help="THD of a coherently sampled tone")
     command.add_argument("file")

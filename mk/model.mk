@@ -1,0 +1,8 @@
+# CONVEYOR MODEL
+.PHONY: model
+
+model: build/model/ccii.osdi
+
+build/model/ccii.osdi: model/ccii.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
