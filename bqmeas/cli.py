@@ -277,16 +277,15 @@ def run_compare(args):
     model, reference = load(args, args.model), load(args, args.reference)
     errors = []
     for text in args.vector:
-        name, suffix = vector_suffix(text)
+        name, _ = vector_suffix(text)
         gains = []
         for table in (model, reference):
             try:
                 gains.append(response_figures(table.expect_scale("frequency"), table.complex(name))[1])
             except MeasureError as error:
                 raise MeasureError(f"{table.path}, {name}: {error}") from None
-        errors.append((abs(gains[0] - gains[1]), suffix))
-    worst, suffix = max(errors)
-    return [(f"{args.name}_db", worst), (f"{args.name}_range", suffix)]
+        errors.append(abs(gains[0] - gains[1]))
+    return [(f"{args.name}_db", max(errors))]
 
 
 def run_conveyors(args):

@@ -153,14 +153,13 @@ def band_pass(gain_a, gain_b):
     return frequency, shape
 
 
-@pytest.mark.parametrize("model, worst, where", [((15.9, 15.6), 0.3, "a"), ((16.0, 15.9), 0.4, "b")])
-def test_compare_takes_the_worse_range(tmp_path, capsys, model, worst, where):
+@pytest.mark.parametrize("model, worst", [((15.9, 15.6), 0.3), ((16.0, 15.9), 0.4)])
+def test_compare_takes_the_worse_range(tmp_path, capsys, model, worst):
     for name, gains in (("model.txt", model), ("transistors.txt", (16.2, 15.5))):
         write_table(tmp_path / name, "frequency", *band_pass(*gains))
     figures = dict(printed(capsys, "compare", "--dir", str(tmp_path), "model.txt", "transistors.txt",
-                           "--vector", "ha:a", "--vector", "hb:b", text=("gain_err_range",)))
-    assert figures["gain_err_db"] == pytest.approx(worst, abs=0.01)
-    assert figures["gain_err_range"] == where
+                           "--vector", "ha:a", "--vector", "hb:b"))
+    assert figures == {"gain_err_db": pytest.approx(worst, abs=0.01)}
 
 
 # CONVEYORS CUT FROM THE BIQUAD
