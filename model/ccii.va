@@ -22,14 +22,14 @@ module ccii_va(y, x, z, ibx, vdd, vss);
   parameter real beta_1 = 0, beta_2 = 0;   // extra X swing per volt of Y
   parameter real rx_1 = 140, rx_2 = 110;
   parameter real lx_1 = 650e-9, lx_2 = 500e-9;
-  parameter real kx_1 = 0, kx_2 = 0;       // H/s, the s^2 term of the loop's second pole
+  parameter real kx_1 = 0, kx_2 = 0;       // in H s, the s^2 term from the loop's second pole
   parameter real cx_1 = 40e-15, cx_2 = 40e-15;
 
   // CURRENT COPY
   parameter real alpha_1 = 2.25, alpha_2 = 2.25;
-  parameter real fp1_1 = 2e9, fp1_2 = 2e9 from (0:inf);
-  parameter real fp2_1 = 2e9, fp2_2 = 2e9 from (0:inf);
-  parameter real fz_1 = 1e12, fz_2 = 1e12 from (0:inf);
+  parameter real fp1_1 = 2e9 from (0:inf), fp1_2 = 2e9 from (0:inf);
+  parameter real fp2_1 = 2e9 from (0:inf), fp2_2 = 2e9 from (0:inf);
+  parameter real fz_1 = 1e12 from (0:inf), fz_2 = 1e12 from (0:inf);
 
   // Y AND Z PORTS
   parameter real cy_1 = 10e-15, cy_2 = 10e-15;
@@ -38,17 +38,17 @@ module ccii_va(y, x, z, ibx, vdd, vss);
   parameter real iz0_1 = 0, iz0_2 = 0;        // idle current into Z
 
   // LARGE SIGNAL
-  parameter real ix0_1 = 80e-6, ix0_2 = 137e-6 from (0:inf);  // X sink idle current
+  parameter real ix0_1 = 80e-6 from (0:inf), ix0_2 = 137e-6 from (0:inf);  // X sink idle current
   parameter real a2_1 = 0, a2_2 = 0;       // copy error, second and third order in ix/ix0
   parameter real a3_1 = 0, a3_2 = 0;
-  parameter real knee_1 = 0.1, knee_2 = 0.1 from (0:inf);    // width of the cut-off, in ix0
-  parameter real rcut_1 = 10e3, rcut_2 = 10e3 from [0:inf);  // X rise per ampere beyond cut-off
+  parameter real knee_1 = 0.1 from (0:inf), knee_2 = 0.1 from (0:inf);  // width of the cut-off, in ix0
+  parameter real rcut_1 = 10e3 from [0:inf), rcut_2 = 10e3 from [0:inf);  // X rise per ampere past cut-off
 
   // NOISE, in A/rtHz and V/rtHz with their 1/f corners
-  parameter real inx_1 = 0, inx_2 = 0 from [0:inf);
-  parameter real fcx_1 = 0, fcx_2 = 0 from [0:inf);
-  parameter real eny_1 = 0, eny_2 = 0 from [0:inf);
-  parameter real fcy_1 = 0, fcy_2 = 0 from [0:inf);
+  parameter real inx_1 = 0 from [0:inf), inx_2 = 0 from [0:inf);
+  parameter real fcx_1 = 0 from [0:inf), fcx_2 = 0 from [0:inf);
+  parameter real eny_1 = 0 from [0:inf), eny_2 = 0 from [0:inf);
+  parameter real fcy_1 = 0 from [0:inf), fcy_2 = 0 from [0:inf);
 
   analog function real mix;
     input first, second, share;
@@ -101,24 +101,25 @@ module ccii_va(y, x, z, ibx, vdd, vss);
     fcy = mix(fcy_1, fcy_2, share);
 
     // X PORT
-    // Past ix0 the X output device is off, and X rises at rcut per ampere instead of following Y.
+    // Past ix0 the X output device is off, and X rises at rcut per ampere instead of following Y. Every
+    // bias-dependent factor stays inside ddt(), because a product of one with ddt() stops the transient.
     ix = I(port);
     width = knee*ix0;
     V(port) <+ V(y, vss) + vos + beta*(V(y, vss) - 0.5*V(vdd, vss))
-               + rx*ix + lx*ddt(ix) + kx*ddt(ddt(ix))
+               + rx*ix + ddt(lx*ix) + ddt(kx*ddt(ix))
                + rcut*(positive(ix - ix0, width) - positive(-ix0, width));
     V(port) <+ white_noise(eny*eny, "eny") + flicker_noise(eny*eny*fcy, 1.0, "eny_1f");
     I(xnoise) <+ white_noise(inx*inx, "inx") + flicker_noise(inx*inx*fcx, 1.0, "inx_1f");
-    I(xcap) <+ cx*ddt(V(xcap));
+    I(xcap) <+ ddt(cx*V(xcap));
 
     // Z PORT
     // The output device carries ix0 - ix and cannot go below zero, so Z takes at most alpha*ix0.
     shaped = ix*(1 + a2*ix/ix0 + a3*(ix/ix0)*(ix/ix0));
     copy = (positive(ix0, width) - positive(ix0 - shaped, width))/(0.5 + 0.5*ix0/sqrt(ix0*ix0 + width*width));
     I(z, vss) <+ iz0 + laplace_nd(alpha*copy, {1.0, 1/wz}, {1.0, 1/w1 + 1/w2, 1/(w1*w2)});
-    I(z, vss) <+ gz*V(z, x) + cz*ddt(V(z, vss));
+    I(z, vss) <+ gz*V(z, x) + ddt(cz*V(z, vss));
 
     // Y PORT
-    I(y, vss) <+ cy*ddt(V(y, vss));
+    I(y, vss) <+ ddt(cy*V(y, vss));
   end
 endmodule
