@@ -6,8 +6,8 @@ root=$PWD
 run=${SIGNOFF_DIR:?model: SIGNOFF_DIR is not set}
 header=${SIGNOFF_HEADER:?model: SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?model: SIGNOFF_NETLIST is not set}
-for file in "$header" "$netlist" benches/model/ccii_small.sp benches/model/ccii_large.sp benches/noise.sp \
-    model/ccii_model.spice spice/biquad.spice spice/wispbq.spice; do
+for file in "$header" "$netlist" benches/model/ccii_small.sp benches/model/ccii_large.sp benches/model/ccii_tone.sp \
+    benches/noise.sp model/ccii_model.spice spice/biquad.spice spice/wispbq.spice; do
     [ -s "$file" ] || { echo "model: $file is missing or empty" >&2; exit 1; }
 done
 
@@ -47,16 +47,17 @@ fitted=""
 : > "$run/ccii_model.spice"
 for name in $names; do
     folder=$run/fit_$name
-    mkdir -p "$folder/small" "$folder/large"
+    mkdir -p "$folder/small" "$folder/large" "$folder/tone"
     printf '.include %s\n.include %s\n' "$run/cut/ccii_$name.spice" "$netlist" > "$folder/cells.spice"
-    for part in small large; do
+    for part in small large tone; do
         sed -e "s|\$SIGNOFF_HEADER|$header|" -e "s|\$SIGNOFF_NETLIST|$folder/cells.spice|" \
             benches/model/ccii_$part.sp > "$folder/$part/run.sp"
     done
     simulate "$folder/small" fit_ac1.txt fit_ac2.txt fit_noise_low1.txt fit_noise_high1.txt fit_noise_low2.txt \
         fit_noise_high2.txt
     simulate "$folder/large" fit_dc1.txt fit_dc2.txt
-    cp "$folder"/small/fit_*.txt "$folder"/large/fit_*.txt "$folder/"
+    simulate "$folder/tone" fit_tone1.txt fit_tone2.txt
+    cp "$folder"/small/fit_*.txt "$folder"/large/fit_*.txt "$folder"/tone/fit_*.txt "$folder/"
     fitted+=$(python3 -m bqmeas --dir "$folder" fit --name "$name" --out "$folder/model_params.spice")$'\n' \
         || fail "the fit of conveyor $name failed"
     cat "$folder/model_params.spice" >> "$run/model_params.spice"

@@ -142,6 +142,45 @@ def large_signal(table, small):
     return {"vos": vos, "iz0": iz0, "ix0": ix0, "a2": a2, "a3": a3, "knee": knee, "rcut": max(rcut, 0.0)}
 
 
+# TONE
+def harmonics(time, values, frequency, window):
+    """Phasors of the first three harmonics over the last window periods, sampled uniformly."""
+    chosen = time >= time[-1] - window / frequency - 1e-6 / frequency
+    start = int(np.argmax(chosen))
+    count = len(time) - start - 1
+    if count < 16 * window:
+        raise MeasureError(f"{count} samples in the last {window} periods, at least {16 * window} are needed")
+    when = time[start:start + count]
+    if np.any(np.abs(np.diff(when) / (when[1] - when[0]) - 1) > 1e-3):
+        raise MeasureError("the samples of the tone are not evenly spaced (linearize before wrdata)")
+    part = values[start:start + count]
+    return [2 * np.mean(part * np.exp(-2j * np.pi * order * frequency * when)) for order in (1, 2, 3)]
+
+
+def tone(table, small, ix0, window=8):
+    """Second- and third-order terms of the X port, from a tone on Y in the filter position.
+
+    The X port adds d/dt((l2 + l3*ix/ix0)*ix^2/ix0) to V(X), the tracking error of a loop whose gain falls
+    as 1/f. At a harmonic V(Y) has no share, so what V(X) holds beyond Z_x times the port current is that
+    term.
+    """
+    time = table.expect_scale("time")
+    frequency = float(np.median(table.real("tone")))
+    if not frequency > 0:
+        raise MeasureError(f"{table.path}: the tone column holds no frequency")
+    current, voltage = (harmonics(time, table.real(name), frequency, window) for name in ("ix", "vx"))
+    s = 2j * np.pi * frequency * np.arange(1, 4)
+    port = [current[k] - s[k] * small["cx"] * voltage[k] for k in range(3)]
+    if abs(port[0]) == 0:
+        raise MeasureError(f"{table.path}: the X current holds no tone")
+    rest = [voltage[k] - (small["rx"] + s[k] * small["lx"] + s[k] ** 2 * small["kx"]) * port[k] for k in range(3)]
+    second = 2 * ix0 * rest[1] / (s[1] * port[0] ** 2)
+    third = 4 * ix0 ** 2 * (rest[2] / s[2] - second / ix0 * port[0] * port[1]) / port[0] ** 3
+    # the magnitude sets the distortion, so it is kept whole with the sign of the real part
+    return {"l2": math.copysign(abs(second), second.real), "l3": math.copysign(abs(third), third.real),
+            "hd2": abs(current[1] / current[0])}
+
+
 # NOISE
 def log_interp(frequency, scale, values):
     where = np.log(frequency)
@@ -208,7 +247,7 @@ def bias_pins(first, second):
 
 # WHOLE FIT
 PER_LEVEL = ("alpha", "fp1", "fp2", "fz", "rx", "lx", "kx", "cx", "beta", "vos", "cy", "gz", "cz", "iz0",
-             "ix0", "a2", "a3", "knee", "rcut", "inx", "fcx", "eny", "fcy")
+             "ix0", "a2", "a3", "knee", "rcut", "l2", "l3", "inx", "fcx", "eny", "fcy")
 
 
 def fit_folder(folder, name=None):
@@ -220,11 +259,12 @@ def fit_folder(folder, name=None):
         dc[level] = read_table(folder / f"fit_dc{level}.txt")
         values = dict(small)
         values.update(large_signal(dc[level], small))
+        values.update(tone(read_table(folder / f"fit_tone{level}.txt"), small, values["ix0"]))
         values.update(noise(read_table(folder / f"fit_noise_low{level}.txt"),
                             read_table(folder / f"fit_noise_high{level}.txt"), ac))
         for key in PER_LEVEL:
             params[f"{key}_{level}"] = values[key]
-        checks[level] = (values["copy_error"], values["port_error"])
+        checks[level] = (values["copy_error"], values["port_error"], values["hd2"])
     params.update(bias_pins(dc[1], dc[2]))
 
     figures = []
@@ -235,6 +275,7 @@ def fit_folder(folder, name=None):
                     (f"lx_{tag}_nh", value["lx"] * 1e9), (f"cx_{tag}_ff", value["cx"] * 1e15),
                     (f"gz_{tag}_us", value["gz"] * 1e6), (f"ix0_{tag}_ua", value["ix0"] * 1e6),
                     (f"inx_{tag}_pa", value["inx"] * 1e12), (f"eny_{tag}_nv", value["eny"] * 1e9),
+                    (f"l2_{tag}_nh", value["l2"] * 1e9), (f"hd2_{tag}_db", 20 * math.log10(checks[level][2])),
                     (f"copy_error_{tag}_pct", 100 * checks[level][0]),
                     (f"port_error_{tag}_ohm", checks[level][1])]
     return params, figures

@@ -43,6 +43,8 @@ module ccii_va(y, x, z, ibx, vdd, vss);
   parameter real a3_1 = 0, a3_2 = 0;
   parameter real knee_1 = 0.1 from (0:inf), knee_2 = 0.1 from (0:inf);  // width of the cut-off, in ix0
   parameter real rcut_1 = 10e3 from [0:inf), rcut_2 = 10e3 from [0:inf);  // X rise per ampere past cut-off
+  parameter real l2_1 = 0, l2_2 = 0;       // X tracking error, second and third order in ix/ix0, in H
+  parameter real l3_1 = 0, l3_2 = 0;
 
   // NOISE, in A/rtHz and V/rtHz with their 1/f corners
   parameter real inx_1 = 0 from [0:inf), inx_2 = 0 from [0:inf);
@@ -64,7 +66,7 @@ module ccii_va(y, x, z, ibx, vdd, vss);
   endfunction
 
   real ib, share, vos, beta, rx, lx, kx, cx, alpha, w1, w2, wz, cy, gz, cz, iz0, ix0, a2, a3, rcut;
-  real knee, inx, fcx, eny, fcy, ix, shaped, width, copy;
+  real knee, l2, l3, inx, fcx, eny, fcy, ix, shaped, width, copy;
 
   analog begin
     // BIAS POINT
@@ -95,18 +97,22 @@ module ccii_va(y, x, z, ibx, vdd, vss);
     a3 = mix(a3_1, a3_2, share);
     knee = mix(knee_1, knee_2, share);
     rcut = mix(rcut_1, rcut_2, share);
+    l2 = mix(l2_1, l2_2, share);
+    l3 = mix(l3_1, l3_2, share);
     inx = mix(inx_1, inx_2, share);
     fcx = mix(fcx_1, fcx_2, share);
     eny = mix(eny_1, eny_2, share);
     fcy = mix(fcy_1, fcy_2, share);
 
     // X PORT
-    // Past ix0 the X output device is off, and X rises at rcut per ampere instead of following Y. Every
-    // bias-dependent factor stays inside ddt(), because a product of one with ddt() stops the transient.
+    // The loop's gain falls as 1/f, so its tracking error, and with it the distortion of the X current,
+    // grows with frequency like an inductance. Past ix0 the X output device is off, and X rises at rcut
+    // per ampere instead of following Y. Every bias-dependent factor stays inside ddt(), because a product
+    // of one with ddt() stops the transient.
     ix = I(port);
     width = knee*ix0;
     V(port) <+ V(y, vss) + vos + beta*(V(y, vss) - 0.5*V(vdd, vss))
-               + rx*ix + ddt(lx*ix) + ddt(kx*ddt(ix))
+               + rx*ix + ddt(lx*ix + (l2 + l3*ix/ix0)*ix*ix/ix0) + ddt(kx*ddt(ix))
                + rcut*(positive(ix - ix0, width) - positive(-ix0, width));
     V(port) <+ white_noise(eny*eny, "eny") + flicker_noise(eny*eny*fcy, 1.0, "eny_1f");
     I(xnoise) <+ white_noise(inx*inx, "inx") + flicker_noise(inx*inx*fcx, 1.0, "inx_1f");

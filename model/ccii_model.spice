@@ -17,5 +17,6 @@ rbp VDD IBP {ccii_rbp} noisy=0
 + vos_2={ccii_vos_2} cy_2={ccii_cy_2} gz_2={ccii_gz_2} cz_2={ccii_cz_2} iz0_2={ccii_iz0_2}
 + ix0_1={ccii_ix0_1} a2_1={ccii_a2_1} a3_1={ccii_a3_1} knee_1={ccii_knee_1} rcut_1={ccii_rcut_1}
 + ix0_2={ccii_ix0_2} a2_2={ccii_a2_2} a3_2={ccii_a3_2} knee_2={ccii_knee_2} rcut_2={ccii_rcut_2}
++ l2_1={ccii_l2_1} l3_1={ccii_l3_1} l2_2={ccii_l2_2} l3_2={ccii_l3_2}
 + inx_1={ccii_inx_1} fcx_1={ccii_fcx_1} eny_1={ccii_eny_1} fcy_1={ccii_fcy_1}
 + inx_2={ccii_inx_2} fcx_2={ccii_fcx_2} eny_2={ccii_eny_2} fcy_2={ccii_fcy_2}

@@ -12,10 +12,12 @@ from helpers import CASES, printed, run
 KNOWN = {
     1: dict(alpha=2.25, fp1=1.5e9, fp2=3e9, fz=1.2e9, rx=150.0, lx=650e-9, kx=7e-17, cx=35e-15, beta=5e-3,
             gz=11e-6, cz=45e-15, cy=12e-15, vos=0.016, iz0=-0.2e-6, ix0=80e-6, a2=0.01, a3=-0.02, knee=0.05,
-            rcut=2e3, inx=6e-12, fcx=2e5, eny=9e-9, fcy=3e5, vb=0.66, ib=7.7e-6, vp=0.69, ip=9.9e-6),
+            rcut=2e3, l2=180e-9, l3=-60e-9, inx=6e-12, fcx=2e5, eny=9e-9, fcy=3e5, vb=0.66, ib=7.7e-6, vp=0.69,
+            ip=9.9e-6),
     2: dict(alpha=2.24, fp1=1.8e9, fp2=3.5e9, fz=1.4e9, rx=110.0, lx=500e-9, kx=5e-17, cx=36e-15, beta=4e-3,
             gz=22e-6, cz=48e-15, cy=12e-15, vos=0.011, iz0=-0.3e-6, ix0=140e-6, a2=0.01, a3=-0.02, knee=0.03,
-            rcut=6e3, inx=7.5e-12, fcx=2.5e5, eny=9.1e-9, fcy=3.5e5, vb=0.73, ib=13.3e-6, vp=0.69, ip=9.9e-6),
+            rcut=6e3, l2=130e-9, l3=40e-9, inx=7.5e-12, fcx=2.5e5, eny=9.1e-9, fcy=3.5e5, vb=0.73, ib=13.3e-6,
+            vp=0.69, ip=9.9e-6),
 }
 
 
@@ -70,6 +72,22 @@ def written(folder, level, values, scale_z=1.0, scale_noise=1.0):
         "vx": vx, "iz": scale_z * iz, "vbp": v["vp"] * flat, "vbx": v["vb"] * flat,
         "ibp": v["ip"] * flat, "ibx": v["ib"] * flat})
 
+    # a pure tone of X current, whose port error puts harmonics on V(X)
+    tone = 53.1e6
+    s = 2j * np.pi * tone * np.arange(1, 4)
+    impedance = v["rx"] + s * v["lx"] + s ** 2 * v["kx"]
+    voltage = [0.06 * np.exp(0.3j), 0, 0]
+    port = [28e-6 * np.exp(-0.2j) - s[0] * v["cx"] * voltage[0], 0, 0]
+    error = s[1] * v["l2"] * port[0] ** 2 / (2 * v["ix0"])
+    voltage[1] = error / (1 + s[1] * v["cx"] * impedance[1])
+    port[1] = -s[1] * v["cx"] * voltage[1]
+    error = s[2] * (v["l3"] * port[0] ** 3 / (4 * v["ix0"] ** 2) + v["l2"] / v["ix0"] * port[0] * port[1])
+    voltage[2] = error / (1 + s[2] * v["cx"] * impedance[2])
+    time = np.arange(16 * 128 + 1) / (128 * tone)
+    wave = [np.real(sum(phasor[k] * np.exp(s[k] * time) for k in range(3))) for phasor in (voltage, port)]
+    ix = wave[1] + np.real(sum(s[k] * v["cx"] * voltage[k] * np.exp(s[k] * time) for k in range(3)))
+    write_table(folder / f"fit_tone{level}.txt", "time", time, {"ix": ix, "vx": wave[0], "tone": tone + 0 * time})
+
 
 def bench(folder, **scales):
     for level, values in KNOWN.items():
@@ -88,7 +106,7 @@ def test_known_conveyor_is_recovered(tmp_path, capsys):
     for level, values in KNOWN.items():
         for name, tolerance in (("alpha", 0.002), ("rx", 0.01), ("lx", 0.01), ("cx", 0.05), ("gz", 0.02),
                                 ("cy", 0.02), ("cz", 0.02), ("ix0", 0.02), ("inx", 0.03), ("eny", 0.03),
-                                ("vos", 0.001), ("beta", 0.02)):
+                                ("vos", 0.001), ("beta", 0.02), ("l2", 0.01), ("l3", 0.05)):
             assert found[f"{name}_{level}"] == pytest.approx(values[name], rel=tolerance), (name, level)
         assert figures[f"alpha_{level}"] == pytest.approx(values["alpha"], rel=0.002)
         assert figures[f"copy_error_{level}_pct"] < 0.1
