@@ -64,7 +64,9 @@ for name in $names; do
     sed -e "s/^\.subckt ccii /.subckt ccii_$name /" -e "s/{ccii_/{ccii_${name}_/g" -e "s/ccii_fitted/ccii_${name}_fitted/g" \
         model/ccii_model.spice >> "$run/ccii_model.spice"
 done
-grep -q "^\.subckt ccii " "$run/ccii_model.spice" && fail "a model wrapper kept the name ccii"
+if grep -q "^\.subckt ccii " "$run/ccii_model.spice"; then
+    fail "a model wrapper kept the name ccii, so it would replace the transistor cell"
+fi
 
 # WHOLE FILTER
 # Source, load, supply and analyses are those of benches/noise.sp. The model deck defines biquad before
