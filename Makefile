@@ -5,6 +5,7 @@ include mk/xschem.mk
 include mk/records.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/sweeps.mk
 
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
 TT_BENCHES := ac noise thd supply function step stability headroom margins

@@ -1,0 +1,58 @@
+* noise_spectrum: output and input-referred noise from 1 to 300 MHz, range A and range B
+.include header.spice
+.include filter.spice
+
+* SUPPLY, REFERENCES
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vcma vcmsa 0 {vdd/2}
+rcma vcmsa vcma 10
+vcmb vcmsb 0 {vdd/2}
+rcmb vcmsb vcmb 10
+irefa 0 irefa 25u
+rrefa irefa 0 1meg
+irefb 0 irefb 25u
+rrefb irefb 0 1meg
+vrngl rngsa 0 0
+rrnga rngsa rnga 1k
+vrngh rngsb 0 {vdd}
+rrngb rngsb rngb 1k
+
+* RANGE A
+iina mid ina dc 0 ac 1
+rsa ina mid 50k
+csa ina mid 0.2p
+xa ina outa vcma rnga irefa vdd 0 wispbq
+cla outa mid 0.2p
+vsa outa la 0
+rla la mid 200
+
+* RANGE B
+iinb mid inb dc 0 ac 1
+rsb inb mid 50k
+csb inb mid 0.2p
+xb inb outb vcmb rngb irefb vdd 0 wispbq
+clb outb mid 0.2p
+vsb outb lb 0
+rlb lb mid 200
+
+* The output noise is read as a voltage across the 200 Ohm load, so it is divided by 200 for the current.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 100 1e6 3e8
+let ha = i(vsa)
+let hb = i(vsb)
+wrdata ac.txt ha hb
+noise v(la,mid) iina dec 50 1e6 3e8
+setplot noise1
+let onoise_current = onoise_spectrum/200
+wrdata noise_a.txt inoise_spectrum onoise_current
+noise v(lb,mid) iinb dec 50 1e6 3e8
+setplot noise3
+let onoise_current = onoise_spectrum/200
+wrdata noise_b.txt inoise_spectrum onoise_current
+.endc
+.end
