@@ -149,6 +149,33 @@ Layout, first drawing
    - The input pair's dummies had their gates on VSS and were not dropped by LVS. Their gates go to cs.
    - The switches N1 and N2 extracted at W = 8 um in place of 10 um, from Tcl integer division.
 
+Model fitted to the schematic conveyor missed the extracted filter
+   The first model was fitted to the schematic ccii and put in place of the conveyors of spice/biquad.spice.
+   Against the extracted filter it gave gain errors of 0.42, 0.28 and 0.59 dB at tt, ss_cold and ff_hot, so
+   the model row failed at ff_hot. The same model met the schematic filter within 0.02 dB, and the same fit
+   in the extracted passives gave 0.59 dB at tt. The drawn conveyors carry their own wiring (L_x of 818 to
+   880 nH against 656 nH on the schematic at tt), so the model bench now cuts each conveyor out of the
+   extracted biquad, fits it on its own, and puts the model back into the same extracted biquad. The errors
+   are now 0.025, 0.029 and 0.051 dB.
+
+Model transient stopped at 1 ps
+   Any bias-dependent factor that multiplied ddt() in the model stopped the transient with a time step too
+   small. Every such factor now sits inside ddt(). OpenVAF crashes on ddt(ddt(k*i)), so the s^2 term of the
+   X port is written ddt(k*ddt(i)).
+
+Model noise counted the bias mirror twice
+   The model reads its IBX current to choose between the fitted bias points of biquad 1 and biquad 2, and the
+   noise of that reading went into every parameter. The parameters now follow IBX through a 1 Hz low-pass.
+   The model's noise at fc is 1.4% above the transistors' at tt and 3% at ff_hot.
+
+Model THD does not follow the transistors (open)
+   A second- and third-order copy term fitted to a DC sweep gave THD about 10 dB better than the transistors,
+   because the distortion at fc comes from the loop, whose gain falls with frequency. A static term fitted
+   to a tone at fc gave -38.5 dB at tt, range A. The present model has an X tracking error of second and third
+   order that grows with frequency like an inductance, fitted from the same tone. It gives -41.0 and -46.4 dB
+   at 10 uA peak (ranges A and B) against -44.7 and -52.7 dB on the transistors (make sweeps, tt). The THD
+   records of the model are therefore pessimistic by 4 to 6 dB, and say so.
+
 THD with mismatch (open)
    thd_a with mismatch misses in one of 60 samples (sample 23 at ss_cold, -38.9 dB on the extracted biquad).
    In that sample node A of biquad 2 sits far enough below VCM that the last filter conveyor's tail nears
