@@ -7,8 +7,10 @@ pair runs at a higher gm than its active load, and the Z mirror is 9/4 of the X 
 current gain of 2.25 ahead of the filter's resistors. The RANGE pin selects range A (about 53 MHz) or range B
 (about 26.5 MHz).
 
-One biquad is drawn in Magic (a Tcl script, `make layout`), and both biquads of the filter are simulated
-from its extracted netlist. The bias mirror stays a schematic. There is no Verilog-A model yet.
+The leaf cells are xschem schematics. One biquad is drawn in Magic (a Tcl script, `make layout`), and both
+biquads of the filter are simulated from its extracted netlist. The bias mirror stays a schematic. A
+Verilog-A model of the conveyor, compiled by OpenVAF, is fitted at each corner to the drawn conveyors and
+runs the long sweeps. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -35,10 +37,14 @@ from its extracted netlist. The bias mirror stays a schematic. There is no Veril
 
 ## Results
 
-From `signoff run signoff/wispbq.toml` on 2026-12-24, with both biquads as the extracted layout (Magic,
+From `signoff run signoff/wispbq.toml --release` on 2026-12-24, with both biquads as the extracted layout (Magic,
 capacitance only) and the bias mirror as a schematic, at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R
 and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Mismatch rows give the least and greatest of 30
 fixed-seed samples at each corner they name.
+
+The release run ends SIGNOFF FAIL, because a release admits no open row and two rows are still missed
+(thd_a_mismatch and the project's device_margin, both in `signoff/pending` with their attempts). The
+ordinary `signoff run` ends SIGNOFF OPEN.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -54,7 +60,7 @@ fixed-seed samples at each corner they name.
 | noise_b | pA/rtHz | at most 25 | 12.7 | 10.7 | 16.3 | met |
 | noise stretch, both ranges | pA/rtHz | at most 15 at tt | 14.2, 12.7 | | | met |
 | idd | mA | at most 2.2 at tt | 1.94 | | | met |
-| function_tt, function | dB | 10 to 20 | 16.4 | 15.8 | 16.1 | met |
+| function_tt, function, three tones through two range changes | dB | 10 to 20 | 15.7 to 16.4 | 15.3 to 15.8 | 15.2 to 16.1 | met |
 | loop_pm, worst of 4 loops, 2 ranges | deg | at least 45 | 55.4 | 49.4 | 61.5 | met |
 | loop_gm | dB | at least 10 | 11.9 | 10.4 | 14.4 | met |
 | headroom | V | at most 1.62 | 1.51 | 1.59 | 1.42 | met |
@@ -65,7 +71,14 @@ fixed-seed samples at each corner they name.
 | device_margin (project row) | mV | at least 50 | | 56.9 | 27.9 | missed at ff_hot |
 | range_change_ab, range_change_ba (project rows) | uA | at most 10 | 0.8, 4.4 | 0.4, 3.5 | 1.6, 7.1 | met |
 | step_overshoot_a, step_overshoot_b (project rows) | % | at most 10 | 0.01, 0.05 | 0.02, 0.04 | 0.01, 0.07 | met |
-| model | dB | within 0.5 | | | | not built yet |
+| model, gain error of the model filter, both ranges | dB | at most 0.5 | 0.025 | 0.029 | 0.051 | met |
+| model_gain_a (project row) | dB | 10 to 20 | 16.4 | 16.3 | 16.4 | met |
+
+The model rows come from the model bench, which cuts each conveyor out of the extracted biquad, fits the
+Verilog-A model to it from its block benches at the corner, and runs the filter once on the transistors and
+once on the model. At tt the model gives fc_a of 52.2 MHz and noise at fc of 14.4 pA/rtHz, against
+51.9 MHz and 14.2 pA/rtHz on the transistors. Its THD is pessimistic by 4 to 6 dB (`make sweeps`, and
+the design failures notes).
 
 ![Current gain of the whole filter at tt in both ranges](doc/response_tt.png)
 
@@ -75,32 +88,35 @@ deck and Magic's full rules, LVS matched, `signoff run signoff/biquad.toml` give
 `doc/biquad_layout.png`, written by `make layout_plot`. One biquad alone, loaded by the next biquad's input,
 has fc_a of 54.9, 44.3 and 63.9 MHz extracted at tt, ss_cold and ff_hot.
 
-Rows that are still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints.
-Runs outside CI (crossings, mismatch at the extreme corners, the VCM source impedance, the conveyor alone,
-THD against VCM and IREF) are make targets of `mk/records.mk`, recorded in `doc/design_review.rst`.
-
+Rows that are still missed are listed in `signoff/pending`, which CI prints, with the other open items.
 IREF must be within 10% of 25 uA. THD meets its row over that range at tt (`make thd_references`).
 
 ## Tools and set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout, Python 3 with numpy,
-scipy and pytest (matplotlib for `make plots`), GNU
-make, and `signoff`, the project's sign-off tool. `signoff run` prints a verdict on its last line, and only
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout, OpenVAF, Python 3
+with numpy, scipy and pytest, GNU make, and `signoff`, the project's sign-off tool. The plots also need
+matplotlib, and the schematic plot cairosvg. `signoff run` prints a verdict on its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the whole filter at tt, one bench after the other with its table:
+On a fresh machine with the tools above, set up the Python packages, then build everything, run the tests
+and sign off both configurations as CI does:
 
-    make tt
+    python3 -m pip install pytest numpy scipy
+    make signoff && python3 -m pytest -q
 
-Run the tests of the measurement package:
+`.ci/run` does the same from a clean build and also installs what it uses. `make` alone builds the netlists,
+the layout and the model. `make tt` runs the whole filter at tt, one bench after the other, with its table.
 
-    python3 -m pytest -q
+Runs too long for CI are make targets, each recording its result:
 
-`make signoff` runs both configurations whole, as CI does (`.ci/run`); `make` alone builds the netlists
-and the layout. The records outside CI are `make crossings`, `make mismatch_corners`, `make vcm_sweep`,
-`make conveyor_corners`, `make thd_references` and, for one block at one corner, `make ccii_block`,
-`make capbank_ron` or `make bias_block` with `CORNER=ss_cold` (tt by default). `make reference` builds the
-filter with ideal conveyors, a design aid that is never part of the IP.
+| Target | Record |
+|---|---|
+| `make sweeps` | THD and gain against amplitude, two tones and the noise spectrum on the model (doc/records/model_sweeps_tt.md), `make sweeps_plots` for their figures |
+| `make temperature` | fc, gain and noise from -40 to 125 C on the transistors (doc/records/temperature.md) |
+| `make datasheet_plots` | the datasheet's typical curves (doc/records/curves.md) |
+| `make crossings`, `make mismatch_corners`, `make vcm_sweep`, `make conveyor_corners`, `make thd_references` | crossings, mismatch at the extreme corners, the VCM source impedance, the conveyor alone and THD against VCM and IREF (doc/design_review.rst) |
+| `make ccii_block`, `make capbank_ron`, `make bias_block` | one block at one corner, `CORNER=ss_cold` (tt by default) |
+| `make reference` | the filter with ideal conveyors, a design aid that is never part of the IP |
 
 ## Files
 
@@ -110,10 +126,12 @@ filter with ideal conveyors, a design aid that is never part of the IP.
 | spice/ | the biquad and the top level, hand-written SPICE |
 | mag/ | the Magic Tcl script that draws the biquad |
 | benches/ | ngspice decks, one a bench |
-| bqmeas/ | measurement package (fc, attenuation, noise pick, THD, tone gain, loop margins, headroom, device margins, transients, record tables) |
+| model/ | the Verilog-A conveyor model and its wrapper |
+| bqmeas/ | measurement package (fc, attenuation, noise pick, THD, tone gain, loop margins, headroom, device margins, transients, linearity, the model fit, record tables) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossings and the block benches to the filter's |
+| records/ | the configuration of the temperature record |
 | reference/ | the ideal-conveyor reference deck, outside the IP |
 | mk/ | make rules for the netlists, the layout and the records |
 | tests/ | pytest tests, test inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | design review table, design failures, plots and their scripts |
+| doc/ | datasheet, design review table, design failures, records, figures and their scripts |

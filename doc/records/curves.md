@@ -11,7 +11,7 @@ The curves of the datasheet are PNG files in doc/figures. Each is drawn by a scr
 | fc_vcm.png | fc_vcm.py | `make vcm_sweep` | schematic |
 | fc_temperature.png | fc_temperature.py | `make temperature` | extracted |
 
-The layout figure (doc/biquad_layout.png) comes from `make layout_plot` and is not remade here. thd_amplitude.py is not part of `make datasheet_plots`. It draws THD, and the gain where the table has it, against the input amplitude from the table that `python3 -m bqmeas amplitude --out` writes (drive_ua, gain_db, thd_db). It is meant for the long sweeps of the model once they exist, and takes the source of the sweep (model, schematic or extracted) and the date of its run on the command line. It has only been tried on a table typed in for the purpose.
+The layout figure (doc/biquad_layout.png) comes from `make layout_plot`, and the conveyor's schematic (doc/figures/ccii_schematic.png) from `make schematic_plot`. Neither is remade here. The two figures of the model, thd_amplitude_model.png and noise_model.png, come from `make sweeps_plots` (doc/plots/model_sweeps.py) after `make sweeps`, and their titles name that run.
 
 ## Runs of 2026-12-24
 

@@ -1,0 +1,253 @@
+# wispbq: fourth-order current-mode band-pass filter, SKY130, 1.8 V
+
+wispbq is a fourth-order band-pass filter for signal currents. It is made for the pilot tone and the
+management channel of an optical-link receiver, where it replaces an off-chip filter or an active-RC stage.
+The centre frequency is about 53 MHz in range A and about 26.5 MHz in range B, chosen by the RANGE pin. The
+filter draws 1.94 mA from 1.8 V and its input-referred noise at the centre is 14 pA/rtHz at the typical
+corner.
+
+Two identical biquads are cascaded. Each holds an input conveyor, a filter conveyor, two 1.5 kOhm
+res_high_po resistors and a two-range bank of MIM capacitors. The conveyors are class-A second-generation
+current conveyors (CCII) built on the gm-ratio noise technique: the input pair runs at a higher gm than its
+active load, and the Z mirror is 9/4 of the X mirror. Each conveyor therefore has a current gain of 2.25 ahead
+of the resistors that follow it, which sets the gain of the filter and divides their noise.
+
+The IP contains no synthesised logic. RANGE is a static pin, buffered by two inverters inside the capacitor
+bank.
+
+## Block diagram
+
+```
+             biquad 1                                   biquad 2
+ IN ──┬──► X[ccii in]Z ──► A ──► Y[ccii filter]X ─ R2 ─ B ──┬──► X[ccii in]Z ─► ... ─► Z ──► OUT
+      │    Y=VCM           │                  Z ────────────┘          (same as biquad 1)
+      RD                   R1 to VCM, C1 (+C1B)               R2 to C2 (+C2B)
+      CD to VSS            C1B and C2B switched at their bottom plates by RANGE
+
+ bias: IREF 25 uA ──► cascode nfet mirror ──► IBP and IBX of each of the four conveyors
+ VCM: from the system, 2 x 10 pF of decoupling at the R1 returns inside the IP
+```
+
+Each biquad has the response
+
+    Iout/Iin = alpha^2 * s C2 G2 / ((G1 + s C1)(G2 + s C2))
+
+with alpha = 2.25, so both poles sit at 1/(2 pi R C) and Q is 0.5. Range B adds 2 pF to C1 and to C2, which
+halves the centre frequency and keeps Q and the gain. A damper (RD = 1 kOhm with CD = 5 pF) on the X port of
+each input conveyor keeps a capacitive source from adding a low pole to the conveyor's loop.
+
+![The conveyor](figures/ccii_schematic.png)
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| IN | analog, current in | Signal current, at about VCM |
+| OUT | analog, current out | Signal current, high impedance |
+| VCM | analog, reference | Mid-rail reference, vdd/2 |
+| RANGE | digital, 1.8 V CMOS | Low selects range A, high selects range B |
+| IREF | analog, current in | 25 uA bias reference, sourced into the pin |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| IREF | 22.5 | 25 | 27.5 | uA |
+| VCM | | vdd/2 | | V |
+| VCM source impedance, up to 300 MHz | | | 10 | Ohm |
+| Source resistance at IN | 20 | 50 | | kOhm |
+| Source capacitance at IN | | 0.2 | 0.2 | pF |
+| Load at OUT, to a node near VCM | | 200 | 500 | Ohm |
+| Input current at the centre, peak, for THD of -40 dB | | | 10 | uA |
+| Time from power-up to the first change from range A to B | 2 | | | us |
+
+The benches run with the typical source (50 kOhm and 0.2 pF) and load (200 Ohm and 0.2 pF). The bounds of
+20 kOhm at IN and 500 Ohm at OUT come from the filter's plan and were not simulated.
+
+## Electrical characteristics
+
+Typical values are at tt. Minimum and maximum are over the runs that the last column names (see Runs).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Centre frequency, range A | corners | 42.3 | 51.9 | 61.3 | MHz | R1 |
+| | -40 to 125 C at tt | 48.8 | | 53.2 | MHz | R6 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 44.5 | | 67.2 | MHz | R5 |
+| | crossings | 38.8 | | 79.2 | MHz | R4 |
+| Centre frequency, range B | corners | 20.4 | 24.9 | 30.2 | MHz | R1 |
+| | -40 to 125 C at tt | 23.7 | | 25.5 | MHz | R6 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 21.0 | | 31.6 | MHz | R5 |
+| | crossings | 18.3 | | 37.0 | MHz | R4 |
+| Midband current gain, range A | corners | 16.3 | 16.4 | 16.4 | dB | R1 |
+| | mismatch, 30 samples at tt | 16.1 | | 16.7 | dB | R1 |
+| | crossings | 14.7 | | 17.3 | dB | R4 |
+| Midband current gain, range B | corners | 15.4 | 15.7 | 15.8 | dB | R1 |
+| | mismatch, 30 samples at tt | 15.4 | | 15.9 | dB | R1 |
+| Attenuation at 5 fc, below the peak, range A | corners | 16.6 | 20.8 | 31.7 | dB | R1 |
+| | crossings | 16.7 | | 30.8 | dB | R4 |
+| Attenuation at 5 fc, below the peak, range B | corners | 16.3 | 17.1 | 20.5 | dB | R1 |
+| | crossings | 16.4 | | 20.0 | dB | R4 |
+| THD, 10 uA peak at fc, range A | corners | | -44.7 | -40.5 | dB | R1 |
+| | mismatch, 30 samples at tt and at ss_cold | | | -38.9 | dB | R1 |
+| | VCM 50 mV low at ss_cold | | | -37.6 | dB | R7 |
+| THD, 10 uA peak at fc, range B | corners | | -52.7 | -46.5 | dB | R1 |
+| | mismatch, 30 samples at tt and at ss_cold | | | -42.9 | dB | R1 |
+| Input-referred noise current at fc, range A | corners | 11.8 | 14.2 | 18.5 | pA/rtHz | R1 |
+| | -40 to 125 C at tt | 12.4 | | 16.9 | pA/rtHz | R6 |
+| Input-referred noise current at fc, range B | corners | 10.7 | 12.7 | 16.3 | pA/rtHz | R1 |
+| Supply current | tt | | 1.94 | | mA | R1 |
+| | mismatch, 30 samples at tt | 1.88 | | 2.01 | mA | R1 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 1.78 | | 2.21 | mA | R5 |
+| Phase margin, worst of the four conveyor loops, both ranges | corners | 49.4 | 55.4 | 61.5 | deg | R1 |
+| Gain margin, worst of the four conveyor loops, both ranges | corners | 10.4 | 11.9 | 14.4 | dB | R1 |
+| Lowest supply with the gain within 0.5 dB of its 1.8 V value | corners | 1.42 | 1.51 | 1.59 | V | R1 |
+| Least V_DS - V_DSsat of the current-carrying devices | ss_cold | 56.9 | | | mV | R1 |
+| | ff_hot | 27.9 | | | mV | R1 |
+| Output excursion at the first change from A to B | corners | 0.4 | 0.8 | 1.6 | uA | R1 |
+| Output excursion at the change from B to A | corners | 3.5 | 4.4 | 7.1 | uA | R1 |
+| Overshoot of one biquad for an input step | corners, both ranges | | 0.05 | 0.07 | % | R1 |
+| Midband gain, model against transistors, both ranges | corners | | 0.025 | 0.051 | dB | R1 |
+| 1 dB compression, input peak at fc | model at tt, both ranges | 40 | | | uA | R3 |
+| IM3, two tones of 5 uA peak 1 MHz either side of fc, range A | model at tt | | -59.0 | | dBc | R3 |
+| IM3, the same, range B | model at tt | | -65.4 | | dBc | R3 |
+| Input IIP3, range A / range B | model at tt | | 149 / 215 | | uA | R3 |
+
+## Runs
+
+Every figure above names one of these runs. The biquad is the drawn and extracted layout (Magic, capacitance
+only) wherever a run says extracted. The bias mirror is always a schematic. The corners are tt (tt, 1.8 V,
+27 C, nominal passives), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and
+C).
+
+| Run | Command | Date | Biquad |
+|---|---|---|---|
+| R1 | `signoff run signoff/wispbq.toml --release` (corners tt, ss_cold, ff_hot, mismatch with 30 fixed-seed samples where a row asks for it, the model bench) | 2026-12-24 | extracted |
+| R2 | `signoff run signoff/biquad.toml` (DRC, LVS, one biquad's fc_a) | 2026-12-24 | extracted |
+| R3 | `make sweeps` (long sweeps of the model at tt) | 2026-12-24 | model conveyors in the extracted biquad |
+| R4 | `make crossings` (six crossings of process, temperature, supply and passives) | 2026-12-24 | schematic |
+| R5 | `make mismatch_corners` (30 samples at ss_cold and ff_hot) | 2026-12-24 | schematic |
+| R6 | `make temperature` (tt, 1.8 V, typical passives, -40 to 125 C) | 2026-12-24 | extracted |
+| R7 | `make thd_references` (VCM 50 mV off, IREF 10% off) | 2026-12-24 | extracted |
+| R8 | `make vcm_sweep` (VCM source impedance 0 to 20 Ohm) | 2026-12-24 | schematic |
+| R9 | `make datasheet_plots` (the typical curves) | 2026-12-24 | extracted |
+
+## Typical characteristics
+
+| Figure | Run |
+|---|---|
+| Response in both ranges at tt, ss_cold and ff_hot | R9 |
+| Input-referred noise spectrum at tt | R9 |
+| Loop gain of the four conveyors of each biquad at tt | R9 |
+| Range-change transient at tt | R9 |
+| fc against the VCM source impedance | R8 |
+| fc, gain and noise against temperature | R6 |
+| THD and gain against input amplitude, model | R3 |
+| Output and input-referred noise of the model filter | R3 |
+
+![Response at the three corners](figures/response_corners.png)
+
+![Input-referred noise at tt](figures/noise_tt.png)
+
+![Loop gain of the conveyors at tt](figures/loop_gain_tt.png)
+
+![Range change at tt](figures/range_change_tt.png)
+
+![fc against the VCM source impedance](figures/fc_vcm.png)
+
+![fc against temperature](figures/fc_temperature.png)
+
+![THD against amplitude, model](figures/thd_amplitude_model.png)
+
+![Noise of the model filter](figures/noise_model.png)
+
+## Application notes
+
+### IN
+The input is the X port of a conveyor held at VCM by its loop, in parallel with the RD-CD damper. It accepts
+a current source of 20 kOhm or more with up to 0.2 pF. A source with more capacitance adds a pole to the
+input conveyor's loop, and the damper covers only up to 0.2 pF. Every bench feeds IN without DC current.
+A DC input current moves the idle current of the input conveyor and was not characterised.
+
+### OUT
+OUT is the Z port of the last filter conveyor, a cascoded class-A output that idles at about zero current.
+It must be returned to a node near VCM through at most 500 Ohm. Every bench returns it through 200 Ohm and
+0.2 pF to a mid-rail node of its own. The output swing is limited by the class-A idle current of that
+conveyor (about 140 uA at its X port at tt, from the model fit), and THD at the rated 10 uA peak input is
+set by that swing.
+
+### VCM
+VCM is the mid-rail reference for every conveyor's Y port and the return of both R1 resistors. The signal
+currents of R1 flow into it, so its source impedance adds a shared impedance between the two biquads. Two
+10 pF capacitors at the R1 returns inside the IP decouple it. With a 10 Ohm source, fc_a is 3.3% higher at tt
+than with an ideal one, and 5.4% to 8.7% higher with 20 Ohm (R8). VCM 50 mV below vdd/2 at ss_cold gives THD
+of -37.6 dB, which misses the -40 dB limit, and 50 mV above gives -50.5 dB (R7).
+
+### RANGE
+RANGE is a static 1.8 V CMOS pin. Two inverters inside the capacitor bank make the gate drives of the
+switches of C1B and C2B. In range A the switched bottom plates are held at VSS by weak keepers, so the first
+change to range B throws only a few uA at OUT once 2 us have passed since power-up. After a change of range
+the output is back within 0.5 dB of its final gain in about 30 ns.
+
+### IREF
+IREF is sunk by the bias mirror's diode and must be within 10% of 25 uA. The mirror gives 8 uA to the IBX
+pins of biquad 1 and 13 uA to those of biquad 2, which set X idle currents of 80 and 130 uA.
+
+## Layout
+
+One biquad is drawn (182 by 227 um, 45 490 um2). Its conveyor mirrors are common-centroid rows (the 4:9
+PX and PZ units with dummies at the ends), the input pair and its load are ABBA, and the capacitors of each
+node sit side by side. The biquad is DRC clean in the kit's KLayout deck and in Magic's full rules and its
+LVS matches the schematic (R2, SIGNOFF PASS).
+
+![One biquad](biquad_layout.png)
+
+## Verilog-A model
+
+The conveyor model (model/ccii.va, compiled by OpenVAF by `make model`) is written on the pins of ccii.
+V(X) follows V(Y) through R_x + s L_x and a second-order term from the loop's second pole, and I(Z) is
+alpha times the X current through two poles and a zero, with the Z output conductance, the X, Y and Z
+capacitances, white and 1/f noise at X and Y, and the class-A limit at the X idle current. Every parameter is
+fitted at the IBX currents of both biquads, and the model interpolates with its own IBX current.
+
+The model bench cuts each conveyor out of the extracted biquad with its own wiring, fits the model to it
+from its block benches at the corner (ac, .noise, a DC sweep and a tone at fc), and runs the whole filter on
+the transistors and on the model, both in the same extracted biquad. The model row of the specification
+holds the largest midband gain error of both ranges to 0.5 dB.
+
+| Figure | tt | ss_cold | ff_hot | Unit | Run |
+|---|---|---|---|---|---|
+| Midband gain error, largest of both ranges | 0.025 | 0.029 | 0.051 | dB | R1 |
+| Midband gain, range A, model / transistors | 16.41 / 16.39 | 16.29 / 16.26 | 16.36 / 16.31 | dB | R1 |
+| Midband gain, range B, model / transistors | 15.70 / 15.68 | 15.84 / 15.82 | 15.38 / 15.35 | dB | R1 |
+| fc, range A, model / transistors | 52.2 / 51.9 | 42.5 / 42.3 | 61.6 / 61.3 | MHz | R1 |
+| fc, range B, model / transistors | 25.0 / 24.9 | 20.5 / 20.4 | 30.4 / 30.2 | MHz | R1 |
+| Noise at fc, range A, model / transistors | 14.4 / 14.2 | 11.9 / 11.8 | 19.0 / 18.5 | pA/rtHz | R1 |
+| Noise at fc, range B, model / transistors | 12.8 / 12.7 | 10.8 / 10.7 | 16.5 / 16.3 | pA/rtHz | R1 |
+
+The model's THD is pessimistic. At 10 uA peak at tt it gives -41.0 dB in range A and -46.4 dB in range B,
+against -44.7 and -52.7 dB on the transistors (R3). Its linearity records therefore overstate the
+distortion, by 4 to 6 dB at 10 uA. Its X
+port loaded by a capacitance alone is unstable, as the transistor conveyor is with only its source on X.
+
+## Open items
+
+These are the items still open, each with its reason. They are listed in the project's pending list,
+which CI prints, and the design failures notes hold the attempts.
+
+- THD with mismatch. One of 60 samples misses -40 dB (sample 23 at ss_cold, -38.9 dB, R1). Node A of
+  biquad 2 sits up to 45 mV off VCM in that sample. Four attempts are recorded.
+- Device margin at ff_hot (a row of the project). PX of the conveyors of biquad 2 has 27.9 mV above
+  V_DSsat against 50 mV (R1). The margins of PX and its cascode add to about 101 mV at ff_hot, and both reach
+  50 mV only where THD at ff_hot misses its limit.
+- Crossings. fc_a leaves 38 to 68 MHz (up to 79.2 MHz) and fc_b leaves 19 to 34 MHz (up to 37.0 MHz) at
+  -40 C with low R and C (R4). The same filter with ideal conveyors leaves the window there too, so the
+  passives set it. A trim of R1 and R2 would be needed to hold fc over the full crossings.
+- fc against ideal conveyors. Within 5% at the three corners and four of the six crossings, +7.9% at
+  ss_cold_1v62_rclow and -5.7% at ff_hot_1v98_rchigh (R4).
+- VCM source impedance. fc_a moves 3.3% at tt and 4.3% at ff_hot between an ideal VCM and a 10 Ohm one (R8).
+- VCM low. THD is -37.6 dB with VCM 50 mV below mid-rail at ss_cold (R7).
+- Model THD, 4 to 6 dB pessimistic (R3).
