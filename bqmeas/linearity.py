@@ -2,37 +2,10 @@ import math
 
 import numpy as np
 
-from .spectrum import MIN_PER_PERIOD, uniform_step
+from .spectrum import amplitudes
 from .table import MeasureError
 
 COMPRESSION_DB = 1.0
-
-
-def coherent_spectrum(time, signal, base, periods):
-    """Amplitude spectrum of the last whole periods of base, one bin per multiple of base."""
-    if periods < 1:
-        raise MeasureError(f"--periods must be at least 1, got {periods}")
-    step = uniform_step(time)
-    count = periods / (base * step)
-    samples = round(count)
-    if samples == 0 or abs(count - samples) > 1e-6 * count:
-        raise MeasureError(f"{periods} periods of {base:.6g} Hz span {count:.6f} samples of {step:.6g} s, "
-                           "not a whole number, so the sampling is not coherent")
-    if samples > len(signal):
-        held = len(signal) * step * base
-        raise MeasureError(f"{periods} periods are asked for, the run holds only {held:.3f}")
-    window = signal[-samples:]
-    spectrum = 2 * np.abs(np.fft.rfft(window - window.mean())) / samples
-    return spectrum, periods, samples
-
-
-def amplitudes(time, signal, base, periods, orders):
-    spectrum, periods, samples = coherent_spectrum(time, signal, base, periods)
-    highest = max(orders)
-    if samples / (periods * highest) < MIN_PER_PERIOD:
-        raise MeasureError(f"{samples / (periods * highest):.3g} samples per period at {highest} x {base:.6g} Hz, "
-                           f"at least {MIN_PER_PERIOD} are needed")
-    return np.array([spectrum[periods * order] for order in orders])
 
 
 def tone_point(time, signal, frequency, periods, harmonics, drive):
@@ -81,7 +54,7 @@ def intermod(time, signal, base, first, second, periods, drive):
     orders = [low, high, 2 * low - high, 2 * high - low]
     if orders[2] < 1:
         raise MeasureError(f"the lower product 2 x {low} - {high} falls at or below zero frequency")
-    levels = amplitudes(time, signal, base, periods, orders)
+    levels = amplitudes(time, signal, base, periods, orders, what="multiple")
     fundamental = float(np.sqrt(levels[0] * levels[1]))
     if fundamental == 0:
         raise MeasureError("no signal at the two tones")

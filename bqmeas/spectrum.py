@@ -20,30 +20,38 @@ def uniform_step(time):
     return step
 
 
-def thd(time, signal, frequency, periods, harmonics):
+def coherent_spectrum(time, signal, base, periods):
+    """Amplitude spectrum of the last whole periods of base, one bin per multiple of base."""
     if periods < 1:
         raise MeasureError(f"--periods must be at least 1, got {periods}")
-    if harmonics < 2:
-        raise MeasureError(f"--harmonics must be at least 2, got {harmonics}")
     step = uniform_step(time)
-
-    # Whole periods at the end of the run
-    count = periods / (frequency * step)
+    count = periods / (base * step)
     samples = round(count)
     if samples == 0 or abs(count - samples) > 1e-6 * count:
-        raise MeasureError(f"{periods} periods of {frequency:.6g} Hz span {count:.6f} samples of {step:.6g} s, "
+        raise MeasureError(f"{periods} periods of {base:.6g} Hz span {count:.6f} samples of {step:.6g} s, "
                            "not a whole number, so the sampling is not coherent")
     if samples > len(signal):
-        held = len(signal) * step * frequency
+        held = len(signal) * step * base
         raise MeasureError(f"{periods} periods are asked for, the run holds only {held:.3f}")
-    per_period = samples / (periods * harmonics)
-    if per_period < MIN_PER_PERIOD:
-        raise MeasureError(f"{per_period:.3g} samples per period of harmonic {harmonics}, "
-                           f"at least {MIN_PER_PERIOD} are needed")
-
     window = signal[-samples:]
-    spectrum = np.fft.rfft(window - window.mean())
-    power = np.abs(spectrum[periods * np.arange(1, harmonics + 1)]) ** 2
+    return 2 * np.abs(np.fft.rfft(window - window.mean())) / samples, samples
+
+
+def amplitudes(time, signal, base, periods, orders, what="harmonic"):
+    """Peak amplitudes at the given multiples of base, from the last whole periods of base."""
+    spectrum, samples = coherent_spectrum(time, signal, base, periods)
+    highest = max(orders)
+    per_period = samples / (periods * highest)
+    if per_period < MIN_PER_PERIOD:
+        raise MeasureError(f"{per_period:.3g} samples per period of {what} {highest}, "
+                           f"at least {MIN_PER_PERIOD} are needed")
+    return np.array([spectrum[periods * order] for order in orders])
+
+
+def thd(time, signal, frequency, periods, harmonics):
+    if harmonics < 2:
+        raise MeasureError(f"--harmonics must be at least 2, got {harmonics}")
+    power = amplitudes(time, signal, frequency, periods, range(1, harmonics + 1)) ** 2
     if power[0] == 0:
         raise MeasureError(f"no signal at {frequency:.6g} Hz")
     distortion = power[1:].sum()
