@@ -1,5 +1,4 @@
 #!/bin/bash
-# Run by signoff at each corner, from the project's root, with the cells of the bench in $SIGNOFF_NETLIST.
 set -euo pipefail
 
 root=$PWD

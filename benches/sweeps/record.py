@@ -1,4 +1,3 @@
-"""Markdown record of the long sweeps on the model, from the folder that benches/sweeps/run.sh fills."""
 import datetime
 import re
 import sys

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Long sweeps on the conveyor model: usage run.sh CORNER RECORD
+# usage: run.sh CORNER RECORD
 set -euo pipefail
 corner=${1:?corner}
 record=${2:?record file}
