@@ -109,16 +109,20 @@ def run_noise(args):
     return [(f"noise_{suffix}_pa", density * 1e12)]
 
 
-def run_thd(args):
-    figure = figure_name(args.name, "--name")
-    table = load(args, args.file)
+def on_waveform(args, file, measure, *parameters):
+    """measure(time, signal, *parameters) on the vector args.vector of a transient, errors naming both."""
+    table = load(args, file)
     time = table.expect_scale("time")
     signal = table.real(args.vector)
     try:
-        value = thd(time, signal, args.freq, args.periods, args.harmonics)
+        return measure(time, signal, *parameters)
     except MeasureError as error:
         raise MeasureError(f"{table.path}, {args.vector}: {error}") from None
-    return [(figure, value)]
+
+
+def run_thd(args):
+    figure = figure_name(args.name, "--name")
+    return [(figure, on_waveform(args, args.file, thd, args.freq, args.periods, args.harmonics))]
 
 
 def run_tone(args):
@@ -271,13 +275,7 @@ def run_amplitude(args):
     rows = []
     for drive, file in args.point:
         drive = positive(drive)
-        table = load(args, file)
-        time = table.expect_scale("time")
-        signal = table.real(args.vector)
-        try:
-            gain, distortion = tone_point(time, signal, args.freq, args.periods, args.harmonics, drive)
-        except MeasureError as error:
-            raise MeasureError(f"{table.path}, {args.vector}: {error}") from None
+        gain, distortion = on_waveform(args, file, tone_point, args.freq, args.periods, args.harmonics, drive)
         rows.append((drive, gain, distortion))
     rows.sort()
     if args.out:
@@ -297,13 +295,7 @@ def run_amplitude(args):
 
 def run_intermod(args):
     suffix = figure_name(args.name, "--name")
-    table = load(args, args.file)
-    time = table.expect_scale("time")
-    signal = table.real(args.vector)
-    try:
-        result = intermod(time, signal, args.base, args.tone[0], args.tone[1], args.periods, args.drive)
-    except MeasureError as error:
-        raise MeasureError(f"{table.path}, {args.vector}: {error}") from None
+    result = on_waveform(args, args.file, intermod, args.base, args.tone[0], args.tone[1], args.periods, args.drive)
     return [(f"gain_{suffix}_db", result["gain_db"]), (f"im3_{suffix}_dbc", result["im3_dbc"]),
             (f"iip3_{suffix}_ua", result["iip3_ua"])]
 
