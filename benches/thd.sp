@@ -2,6 +2,7 @@
 .include ../spice/wispbq.spice
 .param vdd=1.8
 .param vcm_shift=0 iref_dc=25u
+.param rload=200 vret=0
 
 * SUPPLY, REFERENCES
 vdd vdd 0 {vdd}
@@ -20,7 +21,9 @@ cs in mid 0.2p
 xdut in out vcm rng iref vdd 0 wispbq
 cl out mid 0.2p
 vs out l 0
-rl l mid 200
+rl l ret {rload}
+* load returned vret off the VCM pin's level
+vlr ret 0 {vdd/2 + vcm_shift + vret}
 
 .control
 set num_threads=1
