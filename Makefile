@@ -10,23 +10,44 @@ include mk/sweeps.mk
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
 TT_BENCHES := ac noise thd supply function step stability headroom margins
 
-.PHONY: all test signoff tt plots clean
+# PYTHON ENVIRONMENT
+# Every recipe, and the post scripts that signoff starts from them, finds the project's own Python
+# first, because a managed system Python refuses the packages.
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON_PACKAGES := numpy scipy pytest
+
+.PHONY: all setup test signoff tt plots clean distclean
 
 all: netlists model
 
-test:
+setup: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q $(PYTHON_PACKAGES)
+	@touch $@
+
+test: setup
 	python3 -m pytest -q
 
 # every configuration, whole, as CI runs it
 signoff: netlists layout
 	@for config in $(SIGNOFF_RUNS); do signoff run $$config || exit 1; done
 
-# the whole filter at tt, one bench after the other, with its table
-tt: netlists layout
-	@for bench in $(TT_BENCHES); do signoff sim signoff/wispbq.toml $$bench --corner tt || exit 1; done
-	@head -n 2 build/signoff/wispbq.sim.ac/spec/table.md > build/tt_table.md
-	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/wispbq.sim.$$bench/spec/table.md; done >> build/tt_table.md
-	@echo; cat build/tt_table.md
+# the whole filter at tt, one bench after the other without mismatch, with its table
+# signoff sim exits 1 for a missed row, which the table shows; any other failure stops here.
+tt: setup netlists layout model
+	@rm -rf build/tt && mkdir -p build/tt
+	@for bench in $(TT_BENCHES); do \
+	    echo "$$(date +%T) $$bench: started"; \
+	    signoff sim signoff/wispbq.toml $$bench --corner tt --samples 0 --out build/tt/$$bench > build/tt/$$bench.log 2>&1; \
+	    status=$$?; echo "$$(date +%T) $$bench: ended, exit $$status"; \
+	    if [ $$status -gt 1 ]; then tail -n 20 build/tt/$$bench.log; exit 1; fi; \
+	done
+	python3 -m bqmeas join $(foreach bench,$(TT_BENCHES),--run build/tt/$(bench) build/tt/$(bench).log) \
+	    --drawn biquad --out build/tt/table.md
+	@echo; cat build/tt/table.md
 
 # the response plot of the README, from the ac bench at tt
 plots: netlists layout
@@ -36,3 +57,6 @@ plots: netlists layout
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

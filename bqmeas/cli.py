@@ -14,7 +14,7 @@ from .headroom import headroom
 from .linearity import compression, intermod, tone_point
 from .loop import check_injection, loop_gain, margins
 from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, worst
-from .records import corner_table, spread_table
+from .records import corner_table, joined_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
 from .table import MeasureError, Table, read_table
@@ -234,6 +234,14 @@ def run_records(args):
     return []
 
 
+def run_join(args):
+    rows = joined_table([(Path(folder) / "spec" / "table.md", log) for folder, log in args.run_pair], args.drawn)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(rows) + "\n")
+    return []
+
+
 def timed_run(args, column, window, what):
     """Table, time, output, the named column and the window of a transient, checked."""
     table = load(args, args.file)
@@ -436,6 +444,13 @@ def parser():
             command.add_argument("--relative-to", metavar="NAME=VALUE",
                                  help="add rows of the change from this sweep point, in percent")
         command.set_defaults(run=run_records)
+
+    command = commands.add_parser("join", help="one table from several signoff sim runs, naming the netlist")
+    command.add_argument("--run", dest="run_pair", nargs=2, action="append", required=True, metavar=("FOLDER", "LOG"),
+                         help="the --out folder of a signoff sim run and its printed output")
+    command.add_argument("--drawn", required=True, help="the drawn cell, named in each status")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=run_join)
 
     command = commands.add_parser("change", parents=[common],
                                   help="excursion and recovery of a tone after a RANGE change")

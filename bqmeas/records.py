@@ -161,3 +161,53 @@ def spread_table(path, benches, corners):
                 cells.append(f"{cell(value)} ({match['least']} to {match['greatest']}, sigma {match['sigma']})")
             lines.append(f"| {bench}.{name} | " + " | ".join(cells) + " |")
     return lines
+
+
+SOURCE = re.compile(r"Not a sign-off\. Schematic of (?P<cells>[\w, ]+?)(?:;|\.|$)")
+STATUS = re.compile(r" on the schematic$")
+
+
+def netlist_source(path):
+    """Which cells a signoff sim run simulated as schematics, from its closing line."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    found = [SOURCE.search(line) for line in lines]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one closing line naming the schematic cells, found {len(found)}")
+    return [cell.strip() for cell in found[0]["cells"].split(",")]
+
+
+def joined_table(runs, drawn):
+    """One markdown table from the tables of several signoff sim runs, each status naming the netlist.
+
+    runs is a list of (table.md, log) pairs. A run whose log names the drawn cell among its schematics
+    is labelled schematic, any other extracted."""
+    header = None
+    lines = []
+    for table_path, log_path in runs:
+        label = "schematic" if drawn in netlist_source(log_path) else "extracted"
+        try:
+            rows = [line for line in open(table_path).read().splitlines() if line.strip()]
+        except OSError as error:
+            raise MeasureError(f"{table_path}: cannot be read ({error})") from None
+        if len(rows) < 3 or not rows[1].startswith("|---"):
+            raise MeasureError(f"{table_path}: no table with rows")
+        if header is None:
+            header = rows[:2]
+        elif rows[:2] != header:
+            raise MeasureError(f"{table_path}: its columns differ from the first table's")
+        for row in rows[2:]:
+            cells = row.strip().strip("|").split("|")
+            if len(cells) != len(header[0].strip().strip("|").split("|")):
+                raise MeasureError(f"{table_path}: a row does not parse ({row})")
+            status = cells[-1].strip()
+            if not status:
+                raise MeasureError(f"{table_path}: a row has no status ({row})")
+            cells[-1] = " " + STATUS.sub("", status) + f", {label} {drawn} "
+            lines.append("|" + "|".join(cells) + "|")
+    if header is None:
+        raise MeasureError("no runs to join")
+    return header + lines

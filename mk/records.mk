@@ -190,3 +190,22 @@ datasheet_plots: $(DATASHEET_LOGS)
 	$(PLOT) doc/plots/fc_temperature.py build/records/temperature.log doc/figures/fc_temperature.png \
 	    --run "make temperature: $(TEMPERATURE_RUN)" $(TEMPERATURE_POINTS:%=--point %)
 	@ls -l doc/figures
+
+# THD OVER THE STATED OPERATING CONDITIONS
+# Every combination of the extremes of IREF, the OUT load, its return and VCM, at the three corners, on
+# the extracted biquad. The load's return is taken from the VCM pin, so vret is its offset from VCM.
+CONDITIONS := iref_dc=22.5u$(comma)27.5u rload=1m$(comma)500 vret=-0.1$(comma)0.1 vcm_shift=-0.05$(comma)0.05
+CONDITIONS_RUN := signoff sim signoff/wispbq.toml thd --corner $(THREE_CORNERS) --samples 0 $(CONDITIONS:%=--at %) -j 2
+CONDITIONS_RECORD ?= doc/records/conditions.md
+
+.PHONY: conditions
+conditions: netlists layout
+	@mkdir -p build/records && rm -f build/records/conditions.log
+	@echo "$(CONDITIONS_RUN)"
+	@$(call records_sim,build/records/conditions.log,--out build/records/conditions,$(CONDITIONS_RUN))
+	python3 -m bqmeas corners build/records/conditions.log --bench thd --corner tt --corner ss_cold --corner ff_hot \
+	    --figure thd_a_db --figure thd_b_db \
+	    --title "THD over the stated operating conditions" --run "make conditions" \
+	    --note "From \`$(CONDITIONS_RUN)\`, extracted biquad, $$(date +%F). IREF is 22.5 or 27.5 uA, the OUT load 1 mOhm or 500 Ohm returned 100 mV below or above the VCM pin, and VCM 50 mV below or above vdd/2." \
+	    --out $(CONDITIONS_RECORD)
+	@cat $(CONDITIONS_RECORD)

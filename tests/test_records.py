@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -141,3 +142,57 @@ def test_spread_garbled_fails(tmp_path, old, new, message):
                  "--title", "Test", "--run", "make test", "--out", str(tmp_path / "spread.md"))
     assert result.returncode != 0
     assert message in result.stderr
+
+
+# JOINED TABLE OF SEVERAL RUNS
+TABLE_HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                "|---|---|---|---|---|---|---|---|\n")
+
+
+def sim_run(folder, row, status, schematic_cells):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(
+        TABLE_HEADER + f"| {row} | at most 2.2 | 1.9 | mA | tt | 1.9 | 1.9 | {status} |\n")
+    log = folder.with_suffix(".log")
+    log.write_text(f"row x, {status}: 1.9\nNot a sign-off. Schematic of {schematic_cells}; runs in {folder}/spec\n")
+    return [str(folder), str(log)]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_join_names_each_netlist(tmp_path, order):
+    runs = [sim_run(tmp_path / "supply", "Supply current", "met on the schematic", "bias"),
+            sim_run(tmp_path / "thd", "THD, range A", "missed on the schematic", "bias, biquad")]
+    arguments = []
+    for index in order:
+        arguments += ["--run", *runs[index]]
+    out = tmp_path / "table.md"
+    result = run("join", *arguments, "--drawn", "biquad", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    rows = table_rows(out)
+    assert rows["Row"][-1] == "Status"
+    assert rows["Supply current"][-1] == "met, extracted biquad"
+    assert rows["THD, range A"][-1] == "missed, schematic biquad"
+    assert list(rows)[1:] == [["Supply current", "THD, range A"][index] for index in order]
+
+
+def test_join_fails_without_closing_line(tmp_path):
+    folder, log = sim_run(tmp_path / "supply", "Supply current", "met on the schematic", "bias")
+    Path(log).write_text("row x, met on the schematic: 1.9\n")
+    result = run("join", "--run", folder, log, "--drawn", "biquad", "--out", str(tmp_path / "table.md"))
+    assert result.returncode != 0
+    assert "closing line" in result.stderr
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "short row"])
+def test_join_fails_on_a_bad_table(tmp_path, garble):
+    folder, log = sim_run(tmp_path / "supply", "Supply current", "met on the schematic", "bias")
+    table = Path(folder) / "spec" / "table.md"
+    if garble == "missing":
+        table.unlink()
+    elif garble == "empty":
+        table.write_text("")
+    else:
+        table.write_text(TABLE_HEADER + "| Supply current | 1.9 | met on the schematic |\n")
+    result = run("join", "--run", folder, log, "--drawn", "biquad", "--out", str(tmp_path / "table.md"))
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")

@@ -94,18 +94,26 @@ IREF must be within 10% of 25 uA. THD meets its row over that range at tt (`make
 ## Tools and set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout, OpenVAF, Python 3
-with numpy, scipy and pytest, GNU make, and `signoff`, the project's sign-off tool. The plots also need
-matplotlib, and the schematic plot cairosvg. `signoff run` prints a verdict on its last line, and only
+with the venv module, GNU make, and `signoff`, the project's sign-off tool. The plots also need
+matplotlib, and the schematic plot cairosvg (`.venv/bin/pip install matplotlib cairosvg`). `signoff run` prints a verdict on its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine with the tools above, set up the Python packages, then build everything, run the tests
-and sign off both configurations as CI does:
+On a fresh machine with the tools above, two commands set up the Python packages in a virtual
+environment (`.venv`, which every make target puts first on its PATH) and build the netlists, the layout
+and the model:
 
-    python3 -m pip install pytest numpy scipy
-    make signoff && python3 -m pytest -q
+    make setup
+    make
 
-`.ci/run` does the same from a clean build and also installs what it uses. `make` alone builds the netlists,
-the layout and the model. `make tt` runs the whole filter at tt, one bench after the other, with its table.
+One command then runs the whole filter at tt and prints its table, and one runs the tests:
+
+    make tt
+    make test
+
+`make tt` runs each bench once at tt without mismatch samples, prints a line as each bench starts and
+ends, and labels each row with the netlist it ran on (the extracted biquad). It takes about TT_MINUTES
+minutes on one core. `make signoff` runs every configuration whole, as CI does. `.ci/run` installs
+what it uses, builds from clean, calls `make test` and signs off both configurations.
 
 Runs too long for CI are make targets, each recording its result:
 
