@@ -14,6 +14,7 @@ TT_BENCHES := ac noise thd supply function step stability headroom margins
 # Every recipe, and the post scripts that signoff starts from them, finds the project's own Python
 # first, because a managed system Python refuses the packages.
 VENV := .venv
+export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_PACKAGES := numpy scipy pytest
 
