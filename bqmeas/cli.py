@@ -13,7 +13,7 @@ from .fit import fit_folder, write_params
 from .headroom import headroom
 from .linearity import compression, intermod, tone_point
 from .loop import check_injection, loop_gain, margins
-from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, worst
+from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, swing_margins, worst
 from .records import corner_table, joined_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
@@ -199,6 +199,19 @@ def run_margins(args):
     if terminals:
         where += " (drain {}, gate {}, source {})".format(*terminals)
     return [(f"{args.name}_mv", 1e3 * least), (f"{args.name}_device", where)]
+
+
+def run_swing(args):
+    table = load(args, args.file)
+    time = table.expect_scale("time")
+    vectors = {}
+    for device in args.device:
+        name = figure_name(device, "--device")
+        vectors[name] = (table.real(f"vds_{device}"), table.real(f"vdsat_{device}"))
+    least = swing_margins(time, vectors, args.periods / args.freq)
+    figures = [(f"{args.name}_{name}_mv", 1e3 * value) for name, value in least.items()]
+    name, value = min(least.items(), key=lambda item: item[1])
+    return figures + [(f"{args.name}_least_mv", 1e3 * value), (f"{args.name}_least_device", name)]
 
 
 def run_headroom(args):
@@ -420,6 +433,16 @@ def parser():
     command.add_argument("--margin-v", type=finite, required=True)
     command.add_argument("--show", help="show file of each step, as a pattern with {vdd}")
     command.set_defaults(run=run_headroom)
+
+    command = commands.add_parser("swing", parents=[common],
+                                  help="least V_DS - V_DSsat of each device over the last periods of a tone")
+    command.add_argument("file")
+    command.add_argument("--device", action="append", required=True,
+                         help="a device whose vds_NAME and vdsat_NAME vectors the file holds")
+    command.add_argument("--freq", type=positive, required=True)
+    command.add_argument("--periods", type=int, default=1)
+    command.add_argument("--name", default="swing")
+    command.set_defaults(run=run_swing)
 
     command = commands.add_parser("margins", parents=[common, devices],
                                   help="least V_DS - V_DSsat of the devices that carry current")

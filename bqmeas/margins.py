@@ -93,3 +93,20 @@ def worst(devices):
     """The device with the least V_DS - V_DSsat, and that margin."""
     least = min(devices, key=margin)
     return least, margin(least)
+
+
+def swing_margins(time, vectors, period):
+    """Least |V_DS| - |V_DSsat| of each device over the last period of a transient.
+
+    vectors maps a device name to its (vds, vdsat) waveforms."""
+    if period <= 0 or time[-1] - time[0] < period:
+        raise MeasureError(f"the transient is shorter than one period ({period:g} s)")
+    window = time >= time[-1] - period
+    if window.sum() < 8:
+        raise MeasureError("fewer than 8 points in the last period")
+    least = {}
+    for name, (vds, vdsat) in vectors.items():
+        least[name] = float((abs(vds[window]) - abs(vdsat[window])).min())
+    if not least:
+        raise MeasureError("no device to measure")
+    return least

@@ -1,6 +1,10 @@
 import shutil
 
+import numpy as np
+
 import pytest
+
+from bqmeas.table import write_table
 
 from helpers import CASES, printed, run
 
@@ -96,3 +100,39 @@ def test_headroom_from_show_files(folder, capsys):
                           "--nets", "cs", "--dir", str(folder), text=("note",)))
     assert result["margin_ref_v"] == pytest.approx(0.17, abs=1e-6)
     assert result["vdd_min_v"] == pytest.approx(1.7 - 0.05 * (0.09 - 0.05) / 0.04, abs=1e-6)
+
+
+# MARGINS OVER A PERIOD
+def swing_case(folder, first, second, periods=4):
+    frequency = 1e6
+    time = np.linspace(0, periods / frequency, 400 * periods + 1)
+    ripple = np.sin(2 * np.pi * frequency * time)
+    # pfet: negative vds; the least margin falls on the sine's peak
+    write_table(folder / "swing.dat", "time", time, {
+        "vds_tail": 0.20 + first * ripple, "vdsat_tail": np.full_like(time, 0.06),
+        "vds_px": -(0.30 + second * ripple), "vdsat_px": np.full_like(time, -0.20)})
+    return frequency
+
+
+@pytest.mark.parametrize("first, second, device", [(0.08, 0.02, "tail"), (0.02, 0.05, "px")])
+def test_swing_least_margin(capsys, tmp_path, first, second, device):
+    frequency = swing_case(tmp_path, first, second)
+    result = dict(printed(capsys, "swing", "swing.dat", "--device", "tail", "--device", "px",
+                          "--freq", str(frequency), "--dir", str(tmp_path), text=("swing_least_device",)))
+    assert result["swing_tail_mv"] == pytest.approx(1e3 * (0.14 - first), abs=0.5)
+    assert result["swing_px_mv"] == pytest.approx(1e3 * (0.10 - second), abs=0.5)
+    assert result["swing_least_device"] == device
+    assert result["swing_least_mv"] == pytest.approx(min(result["swing_tail_mv"], result["swing_px_mv"]))
+
+
+@pytest.mark.parametrize("case", ["missing vector", "missing file", "too short"])
+def test_swing_fails(tmp_path, case):
+    frequency = swing_case(tmp_path, 0.05, 0.02, periods=1 if case == "too short" else 4)
+    arguments = ["swing", "swing.dat", "--device", "tail", "--device", "nx" if case == "missing vector" else "px",
+                 "--freq", str(frequency / 2 if case == "too short" else frequency), "--dir", str(tmp_path)]
+    if case == "missing file":
+        (tmp_path / "swing.dat").unlink()
+    result = run(*arguments)
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")
+    assert result.stdout == ""
