@@ -206,12 +206,14 @@ def run_swing(args):
     time = table.expect_scale("time")
     vectors = {}
     for device in args.device:
-        name = figure_name(device, "--device")
-        vectors[name] = (table.real(f"vds_{device}"), table.real(f"vdsat_{device}"))
+        name, _, path = device.partition("=")
+        name = figure_name(name, "--device")
+        if not path:
+            raise MeasureError(f"--device '{device}' must be NAME=PATH")
+        vectors[name] = (table.real(f"@{path}[vds]"), table.real(f"@{path}[vdsat]"))
     least = swing_margins(time, vectors, args.periods / args.freq)
     figures = [(f"{args.name}_{name}_mv", 1e3 * value) for name, value in least.items()]
-    name, value = min(least.items(), key=lambda item: item[1])
-    return figures + [(f"{args.name}_least_mv", 1e3 * value), (f"{args.name}_least_device", name)]
+    return figures + [(f"{args.name}_least_mv", 1e3 * min(least.values()))]
 
 
 def run_headroom(args):
@@ -438,7 +440,7 @@ def parser():
                                   help="least V_DS - V_DSsat of each device over the last periods of a tone")
     command.add_argument("file")
     command.add_argument("--device", action="append", required=True,
-                         help="a device whose vds_NAME and vdsat_NAME vectors the file holds")
+                         help="NAME=PATH of a device whose @PATH[vds] and @PATH[vdsat] the file holds")
     command.add_argument("--freq", type=positive, required=True)
     command.add_argument("--periods", type=int, default=1)
     command.add_argument("--name", default="swing")

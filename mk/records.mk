@@ -209,3 +209,17 @@ conditions: netlists layout
 	    --note "From \`$(CONDITIONS_RUN)\`, extracted biquad, $$(date +%F). IREF is 22.5 or 27.5 uA, the OUT load 1 mOhm or 500 Ohm returned 100 mV below or above the VCM pin, and VCM 50 mV below or above vdd/2." \
 	    --out $(CONDITIONS_RECORD)
 	@cat $(CONDITIONS_RECORD)
+
+# DEVICE MARGINS OVER THE THD TONE, range A, on the schematic
+SWING_RUN := $(RECORDS_SIM) swing --corner ss_cold$(comma)ff_hot --samples 0
+.PHONY: swing_margins
+swing_margins: netlists
+	@mkdir -p build/records && rm -f build/records/swing_margins.log
+	@echo "$(SWING_RUN)"
+	@$(call records_sim,build/records/swing_margins.log,--out build/records/swing_margins,$(SWING_RUN))
+	python3 -m bqmeas corners build/records/swing_margins.log --bench swing --corner ss_cold --corner ff_hot \
+	    --title "Least V_DS - V_DSsat of each conveyor's tail and top stack over a period of the THD tone" \
+	    --run "make swing_margins" \
+	    --note "From \`$(SWING_RUN)\`, range A, 10 uA peak at the centre, on the schematic biquad (the extracted devices are renumbered). Figures in mV; b1 and b2 are the biquads, in and fil the input and filter conveyors." \
+	    --out doc/records/swing_margins.md
+	@cat doc/records/swing_margins.md

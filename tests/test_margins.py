@@ -109,29 +109,32 @@ def swing_case(folder, first, second, periods=4):
     ripple = np.sin(2 * np.pi * frequency * time)
     # pfet: negative vds; the least margin falls on the sine's peak
     write_table(folder / "swing.dat", "time", time, {
-        "vds_tail": 0.20 + first * ripple, "vdsat_tail": np.full_like(time, 0.06),
-        "vds_px": -(0.30 + second * ripple), "vdsat_px": np.full_like(time, -0.20)})
+        "@m.x1.xmt0[vds]": 0.20 + first * ripple, "@m.x1.xmt0[vdsat]": np.full_like(time, 0.06),
+        "@m.x1.xpx0[vds]": -(0.30 + second * ripple), "@m.x1.xpx0[vdsat]": np.full_like(time, -0.20)})
     return frequency
 
 
 @pytest.mark.parametrize("first, second, device", [(0.08, 0.02, "tail"), (0.02, 0.05, "px")])
 def test_swing_least_margin(capsys, tmp_path, first, second, device):
     frequency = swing_case(tmp_path, first, second)
-    result = dict(printed(capsys, "swing", "swing.dat", "--device", "tail", "--device", "px",
-                          "--freq", str(frequency), "--dir", str(tmp_path), text=("swing_least_device",)))
+    result = dict(printed(capsys, "swing", "swing.dat", "--device", "tail=m.x1.xmt0", "--device", "px=m.x1.xpx0",
+                          "--freq", str(frequency), "--dir", str(tmp_path)))
     assert result["swing_tail_mv"] == pytest.approx(1e3 * (0.14 - first), abs=0.5)
     assert result["swing_px_mv"] == pytest.approx(1e3 * (0.10 - second), abs=0.5)
-    assert result["swing_least_device"] == device
+    assert min(("tail", "px"), key=lambda name: result[f"swing_{name}_mv"]) == device
     assert result["swing_least_mv"] == pytest.approx(min(result["swing_tail_mv"], result["swing_px_mv"]))
 
 
-@pytest.mark.parametrize("case", ["missing vector", "missing file", "too short"])
+@pytest.mark.parametrize("case", ["missing vector", "missing file", "too short", "no path"])
 def test_swing_fails(tmp_path, case):
     frequency = swing_case(tmp_path, 0.05, 0.02, periods=1 if case == "too short" else 4)
-    arguments = ["swing", "swing.dat", "--device", "tail", "--device", "nx" if case == "missing vector" else "px",
+    arguments = ["swing", "swing.dat", "--device", "tail=m.x1.xmt0",
+                 "--device", "nx=m.x1.xnx0" if case == "missing vector" else "px=m.x1.xpx0",
                  "--freq", str(frequency / 2 if case == "too short" else frequency), "--dir", str(tmp_path)]
     if case == "missing file":
         (tmp_path / "swing.dat").unlink()
+    if case == "no path":
+        arguments[arguments.index("tail=m.x1.xmt0")] = "tail"
     result = run(*arguments)
     assert result.returncode != 0
     assert result.stderr.startswith("error:")
