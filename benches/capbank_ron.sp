@@ -7,7 +7,10 @@ vcm vcm 0 {vdd/2}
 * A and B held at mid-rail, so each switch carries only the test current
 ra a vcm 10
 rb b vcm 10
-xbank a b rng vdd 0 capbank
+* IBP from a copy of the conveyor's bias diode, so the bank sees its bias as in the filter
+ibp ibp 0 11.25u
+xbp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbank a b rng ibp vdd 0 capbank
 itest 0 xbank.p1 dc 0 ac 1
 
 .control

@@ -236,3 +236,50 @@ Device margin of PX at ff_hot (open)
    THD but takes the margin of both devices. Wider PX or cascode units lower V_DSsat, but their gates and
    drains add to the capacitance of G and X, and THD fell in both earlier attempts. The row stays open with
    its best figure that keeps thd_a, 27.9 mV.
+
+Capacitor bank at power-up and at range edges
+---------------------------------------------
+
+The power-up bench (``benches/powerup.sp``) ramps VDD, brings IREF 1 us later, changes to range B 2 us
+after IREF, back to A and to B again, with no tone. Figures here are on the extracted biquad unless they
+say schematic, from ``signoff sim signoff/wispbq.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 2``
+(2026-12-24).
+
+Every range edge threw 11 to 14 uA at OUT
+   Before any change the bench read 12.6, 10.8 and 11.4 uA at the first change to B (tt, ss_cold, ff_hot),
+   and 13.6, 12.2 and 11.8 uA at the change back to A. The schematic read 0.3 to 2.7 uA at tt, so most of
+   it came from the drawing. The extraction couples the gate line of N1 and N2 (``on``, driven with about
+   1 ns edges) into the damper node of IN (7.6 fF), into XF (2.0 fF) and into the plate of C2B (2.4 fF).
+   With the ``on`` driver cut to 0.42/8 um (n) and 0.42/3 um (p) in a patched copy of the extracted netlist,
+   the gates move in about 28 ns and the edges fell to 2.4 to 3.1 uA at the three corners. That driver was
+   kept (I2P, I2N).
+
+Bias sense with a 20 um pull-down
+   A single nfet of 0.42/20 um as the pull-down of the sense node fails the model's parameter check at ss
+   (``Pclm = -0.00432268 is not positive``). Two 0.42/10 um devices in series (D1, D2) replace it.
+
+Bias sense with its pull-down on IBP
+   A pull-down nfet with its gate on IBP, meant to weaken as the bias arrives, stayed strong at ff_hot,
+   where IBP sits at 1.5 V with full bias, and the sense node rose only near full current. With the
+   pull-down gates on VDD and S1 at 8/2 um, a DC sweep of the IBP diode current gives the trip near 5 uA of
+   the 11.25 uA at tt, ss_cold and ff_hot alike. This was kept.
+
+Sense pfet in a row with nfets
+   With S1, D1 and D2 in one row of ``mag/biquad.tcl``, Magic reported nwell.1 and 25 of diff/tap.10 where
+   the pfet's n-well met the next nfet's tap ring, since the 0.3 um ring gap holds only for neighbours of one
+   type. S1 now sits in the pfet row of the left bank and D1, D2 in its nfet row.
+
+Hold released before the filter had started
+   Without CR the switches opened as soon as the bias passed about half its value, while OUT was still in
+   its start-up pulse. A change to B 0.5 us after IREF at ss_cold
+   (``signoff sim signoff/wispbq.toml powerup --corner ss_cold --at settle=500n --samples 0 -j 1``) still
+   read 215 uA, against 266 uA before any change. CR (1.25 pF) now delays ``ready`` so that the switches
+   open about 0.9 us after IREF at ss_cold, after the start-up pulse ends (about 0.45 us after IREF). The
+   same run then keeps OUT within 0.7 uA of zero after the change, but the bench still reads 34.9 uA,
+   because its mean over the 100 ns before that early edge falls inside the start-up pulse. The rule
+   stays a first change 2 us or more after the later of VDD and IREF.
+
+With the hold, CR and the slow driver, the power-up bench reads 2.3, 1.8 and 2.9 uA at the first change
+to B (tt, ss_cold, ff_hot), 0.6, 0.6 and 0.9 uA back to A, and 2.3, 1.8 and 2.9 uA at the second change.
+The start-up pulse, a figure with no limit, is 304, 501 and 195 uA (367, 500 and 120 uA before).
+``signoff run signoff/biquad.toml`` gives SIGNOFF PASS.

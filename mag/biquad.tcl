@@ -657,6 +657,7 @@ proc single {cells inst net {cell ccii}} {
 # CAPACITOR BANK
 proc bank_net {name} {
     if {$name in {A B RANGE VDD VSS}} { return $name }
+    if {$name eq "IBP"} { return IBP1 }
     return bank_$name
 }
 
@@ -687,15 +688,15 @@ proc floorplan {} {
     set net {bank_net}
     set bq {apply {{name} { return $name }}}
 
-    # left: C1 and C1B, their switches and the first inverter, input conveyor with CD above
-    set y [mimrow L 0.0 up [list [cap capbank XC1 $net] [cap capbank XC1B $net]]]
-    set y [bank_rows L $y XN1 {XP1 XI1P} {XK1 XI1N}]
+    # left: C1 and C1B, their switches, the NOR and the bias sense, input conveyor with CD above
+    set y [mimrow L 0.0 up [list [cap capbank XC1 $net] [cap capbank XC1B $net] [cap capbank XCR $net]]]
+    set y [bank_rows L $y XN1 {XP1 XI1P XI1Q XS1} {XK1 XI1N XI1M XD1 XD2}]
     set left [conveyor L $y xin {Y VCM X XI XS XSI Z A IBP IBP1 IBX IBX1} [list [cap biquad xcd $bq]]]
 
-    # right: C2 and C2B, resistors, their switches and the second inverter, filter conveyor
+    # right: C2 and C2B, resistors, their switches, the gate driver and the wait inverter, filter conveyor
     set y [mimrow R 0.0 up [list [cap capbank XC2 $net] [cap capbank XC2B $net]]]
     set y [resrow R $y [list [res xr1] [res xr2] [res xrd]]]
-    set y [bank_rows R $y XN2 {XP2 XI2P} {XK2 XI2N}]
+    set y [bank_rows R $y XN2 {XP2 XI2P XI0P} {XK2 XI2N XI0N}]
     set right [conveyor R $y xfil {Y A X XF XS XSF Z OUT IBP IBP2 IBX IBX2}]
     return [expr {max($left, $right)}]
 }

@@ -16,6 +16,6 @@ xfil A XF XSF OUT IBP2 IBX2 VDD VSS ccii
 xr2 XF B VSS sky130_fd_pr__res_high_po_1p41 l=5.3         ; R2 = 1.5 kOhm
 
 * CAPACITOR BANK
-xbank A B RANGE VDD VSS capbank
+xbank A B RANGE IBP1 VDD VSS capbank
 
 .ends

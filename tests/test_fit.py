@@ -213,10 +213,10 @@ def test_conveyor_is_cut_from_the_flat_biquad():
 
 
 def test_schematic_biquad_keeps_ccii():
-    hierarchical = SCHEMATIC.replace(".ends", "xbank A B RANGE VDD VSS capbank\n.ends")
+    hierarchical = SCHEMATIC.replace(".ends", "xbank A B RANGE IBP1 VDD VSS capbank\n.ends")
     cells, biquad = split(hierarchical, SCHEMATIC)
     assert cells == {"ccii_in": []}
-    assert "xbank A B RANGE VDD VSS capbank" in biquad and biquad[-2].endswith(" ccii_in")
+    assert "xbank A B RANGE IBP1 VDD VSS capbank" in biquad and biquad[-2].endswith(" ccii_in")
 
 
 def test_conveyor_without_its_prefix_fails(tmp_path):

@@ -4,30 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {N1 and N2 see V_GS = VDD at the bottom plate, about 60 Ohm
-at ss_cold. P1 and P2 have their source on VSS. They
-complete the transmission gates and conduct only once p1 or
-p2 rises.} 480 600 0 0 0.25 0.25 {}
 T {K1 and K2 hold the bottom plates at VSS in range A, so the
 change to range B moves no charge. They are long to keep
 their 100 kOhm far above the reactance of C1B and C2B at fc.} 1100 600 0 0 0.25 0.25 {}
-N 180 90 180 0 {lab=VDD}
-N 340 90 340 0 {lab=VDD}
-N 180 310 180 560 {lab=VSS}
-N 340 310 340 560 {lab=VSS}
-N 140 120 140 200 {lab=RANGE}
-N 140 200 140 280 {lab=RANGE}
-N 80 200 140 200 {lab=RANGE}
-N 180 150 180 200 {lab=off}
-N 180 200 180 250 {lab=off}
-N 180 200 240 200 {lab=off}
-N 240 200 300 200 {lab=off}
-N 240 200 240 220 {lab=off}
-N 300 120 300 200 {lab=off}
-N 300 200 300 280 {lab=off}
-N 340 150 340 200 {lab=on}
-N 340 200 340 250 {lab=on}
-N 340 200 400 200 {lab=on}
 N 540 470 540 560 {lab=VSS}
 N 700 470 700 560 {lab=VSS}
 N 860 470 860 560 {lab=VSS}
@@ -62,12 +41,6 @@ N 1320 250 1320 200 {lab=B}
 N 1320 200 1580 200 {lab=B}
 N 1580 200 1580 250 {lab=B}
 N 1580 200 1640 200 {lab=B}
-N 40 0 180 0 {lab=VDD}
-N 180 0 340 0 {lab=VDD}
-N 340 0 420 0 {lab=VDD}
-N 40 560 180 560 {lab=VSS}
-N 180 560 340 560 {lab=VSS}
-N 340 560 540 560 {lab=VSS}
 N 540 560 700 560 {lab=VSS}
 N 700 560 860 560 {lab=VSS}
 N 860 560 960 560 {lab=VSS}
@@ -78,71 +51,6 @@ N 1480 560 1580 560 {lab=VSS}
 N 1580 560 1680 560 {lab=VSS}
 C {devices/iopin.sym} 1020 200 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} 1640 200 0 0 {name=p2 lab=B}
-C {devices/ipin.sym} 80 200 0 0 {name=p3 lab=RANGE}
-C {devices/iopin.sym} 40 0 0 1 {name=p4 lab=VDD}
-C {devices/iopin.sym} 40 560 0 1 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 120 0 0 {name=I1P
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 160 280 0 0 {name=I1N
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 320 120 0 0 {name=I2P
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 320 280 0 0 {name=I2N
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 120 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 340 120 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 280 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 340 280 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 220 0 1 {name=l5 sig_type=std_logic lab=off}
-C {devices/lab_pin.sym} 400 200 0 1 {name=l6 sig_type=std_logic lab=on}
 C {sky130_fd_pr/nfet_01v8.sym} 520 440 0 0 {name=N1
 W=10
 L=0.15
@@ -245,3 +153,246 @@ C {devices/lab_pin.sym} 1420 440 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1160 360 0 0 {name=l20 sig_type=std_logic lab=p2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 280 0 0 {name=C2B model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 280 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+
+C {devices/ipin.sym} 80 190 0 0 {name=p3 lab=RANGE}
+C {devices/ipin.sym} 80 760 0 0 {name=p6 lab=IBP}
+C {devices/iopin.sym} 40 0 0 1 {name=p4 lab=VDD}
+C {devices/iopin.sym} 40 560 0 1 {name=p5 lab=VSS}
+N 40 0 440 0 {lab=VDD}
+N 40 560 540 560 {lab=VSS}
+N 80 190 100 190 {lab=RANGE}
+N 100 80 100 190 {lab=RANGE}
+N 100 190 100 300 {lab=RANGE}
+N 100 80 140 80 {lab=RANGE}
+N 100 300 140 300 {lab=RANGE}
+C {sky130_fd_pr/pfet_01v8.sym} 160 80 0 0 {name=I1P
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 80 0 1 {name=l101 sig_type=std_logic lab=VDD}
+N 180 50 180 0 {lab=VDD}
+N 180 110 180 125 {lab=n1}
+N 180 125 180 140 {lab=n1}
+C {devices/lab_pin.sym} 180 125 0 1 {name=l102 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/pfet_01v8.sym} 160 170 0 0 {name=I1Q
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 170 0 0 {name=l103 sig_type=std_logic lab=wait}
+C {devices/lab_pin.sym} 180 170 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 160 300 0 0 {name=I1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 330 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 300 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 0 {name=I1M
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 300 0 0 {name=l107 sig_type=std_logic lab=wait}
+C {devices/lab_pin.sym} 280 330 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 300 0 1 {name=l109 sig_type=std_logic lab=VSS}
+N 180 200 180 240 {lab=off}
+N 180 240 180 270 {lab=off}
+N 180 240 280 240 {lab=off}
+N 280 240 280 270 {lab=off}
+N 280 240 380 240 {lab=off}
+N 380 170 380 240 {lab=off}
+N 380 240 380 300 {lab=off}
+C {devices/lab_pin.sym} 280 240 0 1 {name=l110 sig_type=std_logic lab=off}
+C {sky130_fd_pr/pfet_01v8.sym} 400 170 0 0 {name=I2P
+W=0.42
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 140 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=I2N
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l114 sig_type=std_logic lab=VSS}
+N 420 200 420 235 {lab=on}
+N 420 235 420 270 {lab=on}
+N 420 235 460 235 {lab=on}
+C {devices/lab_pin.sym} 460 235 0 1 {name=l115 sig_type=std_logic lab=on}
+T {I1P, I1Q, I1N and I1M form a NOR, so both
+switches are closed in range B and while
+wait is high.} 20 360 0 0 0.25 0.25 {}
+T {I2P and I2N are long and narrow, so the
+gates of N1 and N2 move in about 30 ns.
+The channel charge then leaves through
+the switch while it still conducts, and
+the gate line couples slowly into IN and
+the plates.} 300 360 0 0 0.25 0.25 {}
+N 80 760 140 760 {lab=IBP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 760 0 0 {name=S1
+W=8
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 730 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 760 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 160 860 0 0 {name=D1
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 860 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 860 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 950 0 0 {name=D2
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 950 0 0 {name=l120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 980 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 950 0 1 {name=l122 sig_type=std_logic lab=VSS}
+N 180 790 180 810 {lab=ready}
+N 180 810 180 830 {lab=ready}
+N 180 810 240 810 {lab=ready}
+N 240 810 300 810 {lab=ready}
+N 180 890 180 905 {lab=dm}
+N 180 905 180 920 {lab=dm}
+C {devices/lab_pin.sym} 180 905 0 1 {name=l123 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 240 810 0 0 {name=l124 sig_type=std_logic lab=ready}
+C {sky130_fd_pr/pfet_01v8.sym} 320 780 0 0 {name=I0P
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 750 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 340 780 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 320 880 0 0 {name=I0N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 910 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 880 0 1 {name=l128 sig_type=std_logic lab=VSS}
+N 300 780 300 810 {lab=ready}
+N 300 810 300 880 {lab=ready}
+N 340 810 340 830 {lab=wait}
+N 340 830 340 850 {lab=wait}
+N 340 830 400 830 {lab=wait}
+C {devices/lab_pin.sym} 400 830 0 1 {name=l129 sig_type=std_logic lab=wait}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 870 0 0 {name=CR model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+N 240 810 240 840 {lab=ready}
+C {devices/lab_pin.sym} 240 900 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {S1 copies half of the IBP diode of the input
+conveyor, about 5.6 uA, and D1 and D2 sink about
+2.5 uA at every corner. ready rises once the bias
+is near half its value, so wait holds both switches
+closed, and the plates at VSS, while A starts.} 460 740 0 0 0.25 0.25 {}
+T {CR delays ready by about 300 ns, so the conveyors
+have settled when the switches open.} 460 880 0 0 0.25 0.25 {}
+T {N1 and N2 see V_GS = VDD at the bottom plate, about 60 Ohm
+at ss_cold. P1 and P2 have their source on VSS. They
+complete the transmission gates and conduct only once p1 or
+p2 rises.} 480 600 0 0 0.25 0.25 {}

@@ -14,6 +14,7 @@ L 4 80 -80 80 80 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=A dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=B dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=RANGE dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=IBP dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 L 4 -100 -40 -80 -40 {}
@@ -22,6 +23,8 @@ L 4 -100 0 -80 0 {}
 T {B} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 T {RANGE} -75 34 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+T {IBP} 52 -6 0 0 0.2 0.2 {}
 L 4 0 -100 0 -80 {}
 T {VDD} -12 -76 0 0 0.2 0.2 {}
 L 4 0 100 0 80 {}

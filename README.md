@@ -24,6 +24,7 @@ runs the long sweeps. The datasheet is [doc/datasheet.md](doc/datasheet.md).
  bias: IREF 25 uA ──► cascode nfet mirror ──► IBP and IBX of each of the four conveyors
  VCM: from the system, 2 x 10 pF of decoupling at the R1 returns
  RD = 1 kOhm and CD = 5 pF damp each input conveyor's X; K1, K2 hold C1B and C2B at VSS in range A
+ both switches stay closed until IBP1 carries bias, so C1B and C2B sit at VSS through start-up
 ```
 
 | Pin | Use |
@@ -31,7 +32,7 @@ runs the long sweeps. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 | IN | signal current in, at about VCM; source of at least 20 kOhm and at most 0.2 pF |
 | OUT | signal current out, into at most 500 Ohm near VCM |
 | VCM | vdd/2 from a source of at most 10 Ohm |
-| RANGE | 1.8 V CMOS, low for range A, high for range B; the first change to B must come 2 us or more after power-up |
+| RANGE | 1.8 V CMOS, low for range A, high for range B; the first change to B must come 2 us or more after the later of VDD and IREF |
 | IREF | 25 uA into the bias mirror |
 | VDD, VSS | 1.62 to 1.98 V |
 
