@@ -283,3 +283,23 @@ With the hold, CR and the slow driver, the power-up bench reads 2.3, 1.8 and 2.9
 to B (tt, ss_cold, ff_hot), 0.6, 0.6 and 0.9 uA back to A, and 2.3, 1.8 and 2.9 uA at the second change.
 The start-up pulse, a figure with no limit, is 304, 501 and 195 uA (367, 500 and 120 uA before).
 ``signoff run signoff/biquad.toml`` gives SIGNOFF PASS.
+
+Conveyor candidates for THD over the operating conditions (open)
+   THD over the stated operating conditions (``make conditions``, extracted, conveyor as drawn) gives
+   thd_a of -38.1, -35.4 and -35.9 dB at the worst combination of tt, ss_cold and ff_hot (IREF 22.5 uA,
+   500 Ohm returned 100 mV above VCM, VCM 50 mV low). Two candidates were judged on the schematic with
+   estimated wire loads (50 fF on G, 35 fF on X, 100 fF on each bias line), against the conveyor as drawn
+   on the same schematic:
+
+   - Class A with a level shift of the Y gate (1 uA pfet through a 0.35 by 8.75 um res_xhigh_po, bypassed
+     by 1 pF): thd_a -49.7 and -45.8 dB at ss_cold and ff_hot (against -45.4 and -40.3), all 16
+     conditions met at ss_cold (worst -41.0 dB), 2 of 16 missed at ff_hot (worst -39.0 dB against -35.8),
+     30 mismatch samples at ss_cold met (worst -45.7 dB), loop_pm 55.0 deg and loop_gm 12.7 dB at ss_cold,
+     idd 2.046 mA and noise 14.5 / 13.2 pA/rtHz at tt, headroom 1.482 V. Device margin fell to 30.7 and
+     18.2 mV, the gain by 1.1 to 1.5 dB, and IN sits 102 mV above VCM at ss_cold. Not kept yet: it uses
+     res_xhigh_po, which the kit's models handle badly in ngspice, it misses the ff_hot conditions, and
+     it was not drawn.
+   - Push-pull X and Z drive, the sinks driven from G through 1 pF with their idle held by 200 kOhm: the
+     netlist was written, but its figures were not reported before the work stopped, so it was not judged.
+
+   Neither candidate was drawn or run on the extraction. The conveyor stays as drawn.
