@@ -112,8 +112,8 @@ One command then runs the whole filter at tt and prints its table, and one runs 
     make test
 
 `make tt` runs each bench once at tt without mismatch samples, prints a line as each bench starts and
-ends, and labels each row with the netlist it ran on (the extracted biquad). It takes about TT_MINUTES
-minutes on one core. `make signoff` runs every configuration whole, as CI does. `.ci/run` installs
+ends, and labels each row with the netlist it ran on (the extracted biquad). Its run time has not been
+measured yet. `make signoff` runs every configuration whole, as CI does. `.ci/run` installs
 what it uses, builds from clean, calls `make test` and signs off both configurations.
 
 Runs too long for CI are make targets, each recording its result:
