@@ -14,6 +14,7 @@ from .headroom import headroom
 from .linearity import compression, intermod, tone_point
 from .loop import check_injection, loop_gain, margins
 from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, swing_margins, worst
+from .pending import check as check_pending
 from .records import corner_table, joined_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
@@ -346,6 +347,14 @@ def run_compare(args):
     return [(f"{args.name}_db", max(errors))]
 
 
+def run_pending(args):
+    lines, failed = check_pending(args.pending, args.runs, args.config, args.tolerance)
+    print("\n".join(lines))
+    if failed:
+        raise MeasureError(f"{failed} pending rows do not carry the figure of the run")
+    return []
+
+
 def run_conveyors(args):
     folder = location(args)
     cells, biquad = split(read_text(args, args.netlist), read_text(args, args.schematic))
@@ -520,6 +529,13 @@ def parser():
     command.add_argument("--drive", type=positive, required=True, help="peak of each input tone, A")
     command.add_argument("--name", required=True)
     command.set_defaults(run=run_intermod)
+
+    command = commands.add_parser("pending", help="each pending row's figure against the run it names")
+    command.add_argument("pending", help="signoff/pending")
+    command.add_argument("runs", nargs="+", help="a signoff run's report.json, or signoff sim --out folders")
+    command.add_argument("--config", required=True, help="NAME of the rows NAME:spec:ROW to compare")
+    command.add_argument("--tolerance", type=positive, default=0.1, help="largest relative difference")
+    command.set_defaults(run=run_pending)
     return top
 
 
