@@ -64,6 +64,7 @@ crossings: netlists reference
 	    --note "Each bench was run by \`$(RECORDS_SIM) BENCH --corner $(CROSSING_LIST) --samples 0\`, on the schematic. ss_cold is ss, -40 C and 1.62 V with high R and C. A crossing is named by process, temperature (cold -40 C, hot 125 C), supply and passives (rclow for low R and C, rchigh for high)." \
 	    --out build/crossings/table.md
 	@cat build/crossings/table.md
+	python3 -m bqmeas pending signoff/pending $(CROSSINGS_BENCHES:%=build/crossings/%) --config crossings --tolerance 0.1
 
 # VCM SOURCE IMPEDANCE
 vcm_sweep: netlists
