@@ -688,15 +688,15 @@ proc floorplan {} {
     set net {bank_net}
     set bq {apply {{name} { return $name }}}
 
-    # left: C1 and C1B, their switches, the NOR and the bias sense, input conveyor with CD above
+    # left: C1 and C1B, their switches, the NOR and the bias sense with its mirror, input conveyor with CD above
     set y [mimrow L 0.0 up [list [cap capbank XC1 $net] [cap capbank XC1B $net] [cap capbank XCR $net]]]
-    set y [bank_rows L $y XN1 {XP1 XI1P XI1Q XS1} {XK1 XI1N XI1M XD1 XD2}]
+    set y [bank_rows L $y XN1 {XP1 XI1P XI1Q XS1 XS2} {XK1 XI1N XI1M XD1 XD0}]
     set left [conveyor L $y xin {Y VCM X XI XS XSI Z A IBP IBP1 IBX IBX1} [list [cap biquad xcd $bq]]]
 
-    # right: C2 and C2B, resistors, their switches, the gate driver and the wait inverter, filter conveyor
+    # right: C2 and C2B, resistors, their switches, the gate driver, the wait inverter and the leak, filter conveyor
     set y [mimrow R 0.0 up [list [cap capbank XC2 $net] [cap capbank XC2B $net]]]
     set y [resrow R $y [list [res xr1] [res xr2] [res xrd]]]
-    set y [bank_rows R $y XN2 {XP2 XI2P XI0P} {XK2 XI2N XI0N}]
+    set y [bank_rows R $y XN2 {XP2 XI2P XI0P XLP} {XK2 XI2N XI0N XLD XLN}]
     set right [conveyor R $y xfil {Y A X XF XS XSF Z OUT IBP IBP2 IBX IBX2}]
     return [expr {max($left, $right)}]
 }

@@ -304,9 +304,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 730 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 760 0 1 {name=l117 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 160 860 0 0 {name=D1
-W=0.42
-L=10
-nf=1
+W=2
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,32 +317,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 860 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 860 0 0 {name=l118 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 180 860 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 950 0 0 {name=D2
-W=0.42
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 140 950 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 980 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 950 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 890 0 1 {name=l120 sig_type=std_logic lab=VSS}
 N 180 790 180 810 {lab=ready}
 N 180 810 180 830 {lab=ready}
 N 180 810 240 810 {lab=ready}
 N 240 810 300 810 {lab=ready}
-N 180 890 180 905 {lab=dm}
-N 180 905 180 920 {lab=dm}
-C {devices/lab_pin.sym} 180 905 0 1 {name=l123 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 240 810 0 0 {name=l124 sig_type=std_logic lab=ready}
 C {sky130_fd_pr/pfet_01v8.sym} 320 780 0 0 {name=I0P
 W=1
@@ -386,13 +367,114 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 870 0 0 {name=CR model=cap_mim_m3_1 W=25 L
 N 240 810 240 840 {lab=ready}
 C {devices/lab_pin.sym} 240 900 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {S1 copies half of the IBP diode of the input
-conveyor, about 5.6 uA, and D1 and D2 sink about
-2.5 uA at every corner. ready rises once the bias
-is near half its value, so wait holds both switches
-closed, and the plates at VSS, while A starts.} 460 740 0 0 0.25 0.25 {}
-T {CR delays ready by about 300 ns, so the conveyors
-have settled when the switches open.} 460 880 0 0 0.25 0.25 {}
+conveyor (4.9 uA at tt). S2 copies an eighth into
+D0, and D1 sinks twice that, so CR charges with
+half of S1 at every corner and supply. L = 2 um
+on the copies and 4 um on the mirror hold the
+ratio. wait keeps both switches closed, and the
+plates at VSS, while A starts.} 460 720 0 0 0.25 0.25 {}
+T {CR delays the release by about 0.5 us after IBP
+arrives, so the conveyors have settled when the
+switches open.} 460 900 0 0 0.25 0.25 {}
 T {N1 and N2 see V_GS = VDD at the bottom plate, about 60 Ohm
 at ss_cold. P1 and P2 have their source on VSS. They
 complete the transmission gates and conduct only once p1 or
 p2 rises.} 480 600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1080 0 0 {name=S2
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1080 0 0 {name=l131 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 180 1050 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1080 0 1 {name=l133 sig_type=std_logic lab=VDD}
+N 180 1110 180 1130 {lab=sink}
+N 180 1130 180 1150 {lab=sink}
+C {devices/lab_pin.sym} 180 1130 0 1 {name=l134 sig_type=std_logic lab=sink}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1180 0 0 {name=D0
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1180 0 0 {name=l135 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 180 1180 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 1210 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1080 0 0 {name=LP
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1080 0 0 {name=l138 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 420 1050 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1080 0 1 {name=l140 sig_type=std_logic lab=VDD}
+N 420 1110 420 1130 {lab=keep}
+N 420 1130 420 1150 {lab=keep}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l141 sig_type=std_logic lab=keep}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1180 0 0 {name=LD
+W=5
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1180 0 0 {name=l142 sig_type=std_logic lab=keep}
+C {devices/lab_pin.sym} 420 1180 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1210 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1180 0 0 {name=LN
+W=0.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1180 0 0 {name=l145 sig_type=std_logic lab=keep}
+C {devices/lab_pin.sym} 580 1150 0 1 {name=l146 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 580 1180 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 1210 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {LP is long and feeds LD only while ready is
+low. LN copies a tenth of it, 30 to 100 nA, which
+holds ready low without IREF. That is under 5%
+of the charge current, so ready rises once IBP
+is a few percent up, and the leak stops once the
+switches are released.} 660 1060 0 0 0.25 0.25 {}
