@@ -1,6 +1,6 @@
 * ac: response of the whole filter, range A and range B side by side
 .include ../spice/wispbq.spice
-.param vdd=1.8
+.param vdd=1.8 iref_dc=25u
 
 * SUPPLY, REFERENCES
 vdd vdd 0 {vdd}
@@ -9,9 +9,9 @@ vcma vcmsa 0 {vdd/2}
 rcma vcmsa vcma 10
 vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb 10
-irefa 0 irefa 25u
+irefa 0 irefa {iref_dc}
 rrefa irefa 0 1meg
-irefb 0 irefb 25u
+irefb 0 irefb {iref_dc}
 rrefb irefb 0 1meg
 vrngl rngsa 0 0
 rrnga rngsa rnga 1k

@@ -1,6 +1,6 @@
 * powerup: the whole filter from power-up with IREF 1 us after VDD, no tone, then B, A and B again
 .include ../spice/wispbq.spice
-.param vdd=1.8
+.param vdd=1.8 iref_dc=25u
 .param ramp=100n
 .param tref=1000n     ; IREF starts after VDD is up
 .param settle=2000n   ; first change to range B after IREF
@@ -20,7 +20,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vmid mid 0 pwl(0 0 {ramp} {vdd/2})
 vcm vcms 0 pwl(0 0 {ramp} {vdd/2})
 rcm vcms vcm 10
-iref 0 iref pwl(0 0 {tref} 0 {tref+ramp} 25u)
+iref 0 iref pwl(0 0 {tref} 0 {tref+ramp} {iref_dc})
 rref iref 0 1meg
 vrng rngs 0 pwl(0 0 {tab1} 0 {tab1+1n} {vdd} {tba} {vdd} {tba+1n} 0 {tab2} 0 {tab2+1n} {vdd})
 rrng rngs rng 1k
@@ -35,7 +35,7 @@ rl l mid 200
 
 .control
 set num_threads=1
-save vs#branch
+save vs#branch vdd xdut.xbq1.xbank_on xdut.xbq2.xbank_on
 tran 0.5n $&tend 0 0.5n uic
 
 * OUTPUT CURRENT IN UA
@@ -67,7 +67,15 @@ let first_ab_ua = max(ab1_hi - idle1, idle1 - ab1_lo)
 let later_ba_ua = max(ba_hi - idle2, idle2 - ba_lo)
 let later_ab_ua = max(ab2_hi - idle3, idle3 - ab2_lo)
 
-print startup_pulse_ua first_ab_ua later_ba_ua later_ab_ua
+* SWITCH GATE LINES BEFORE THE FIRST EDGE, as a fraction of VDD
+* Both halves of a bank share their gate line, so one line a biquad covers the four switches.
+let gate1 = v(xdut.xbq1.xbank_on)/v(vdd)
+let gate2 = v(xdut.xbq2.xbank_on)/v(vdd)
+meas tran gate1_max max gate1 from=$&before1 to=$&tab1
+meas tran gate2_max max gate2 from=$&before1 to=$&tab1
+let gate_before_ab = max(gate1_max, gate2_max)
+
+print startup_pulse_ua first_ab_ua later_ba_ua later_ab_ua gate_before_ab
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt iout

@@ -19,7 +19,7 @@ $(or $(3),$(RECORDS_SIM)) $(2) >> $(1) 2>&1; status=$$?; \
     if [ $$status -gt 1 ]; then tail -n 20 $(1); echo "signoff sim exited with $$status" >&2; exit 1; fi
 endef
 
-.PHONY: reference ideal crossings vcm_sweep vcm_check mismatch_corners conveyor_corners $(RECORD_BENCHES)
+.PHONY: reference ideal crossings hold vcm_sweep vcm_check mismatch_corners conveyor_corners $(RECORD_BENCHES)
 
 blocks: $(RECORD_BENCHES) vcm_check
 
@@ -53,17 +53,44 @@ ideal: netlists reference
 
 # CROSSINGS
 # Benches run one after the other into one log, and the table is made only once every run has passed.
-crossings: netlists reference
+# The filter benches run on the extracted biquad; the block benches run their cells as schematics.
+CROSSINGS_SIM := signoff sim $(RECORDS_CONFIG) -j 2
+crossings: netlists layout reference
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSINGS_BENCHES); do \
-	    echo "$(RECORDS_SIM) $$bench --corner $(CROSSING_LIST) --samples 0"; \
-	    $(call records_sim,build/crossings/signoff.log,$$bench --corner $(CROSSING_LIST) --samples 0 --out build/crossings/$$bench); \
+	    echo "$(CROSSINGS_SIM) $$bench --corner $(CROSSING_LIST) --samples 0"; \
+	    $(call records_sim,build/crossings/signoff.log,$$bench --corner $(CROSSING_LIST) --samples 0 --out build/crossings/$$bench,$(CROSSINGS_SIM)); \
 	done
 	python3 -m bqmeas corners build/crossings/signoff.log $(CROSSINGS_BENCHES:%=--bench %) $(CROSSINGS:%=--corner %) \
 	    --title "Shortest bench of each block at ss_cold and the crossings" --run "make crossings" \
-	    --note "Each bench was run by \`$(RECORDS_SIM) BENCH --corner $(CROSSING_LIST) --samples 0\`, on the schematic. ss_cold is ss, -40 C and 1.62 V with high R and C. A crossing is named by process, temperature (cold -40 C, hot 125 C), supply and passives (rclow for low R and C, rchigh for high)." \
+	    --note "Each bench was run by \`$(CROSSINGS_SIM) BENCH --corner $(CROSSING_LIST) --samples 0\`. The filter benches (biquad_ac, ac, ideal) run on the extracted biquad, the block benches on the schematics of their cells. ss_cold is ss, -40 C and 1.62 V with high R and C. A crossing is named by process, temperature (cold -40 C, hot 125 C), supply and passives (rclow for low R and C, rchigh for high)." \
 	    --out build/crossings/table.md
 	@cat build/crossings/table.md
+
+# CAPACITOR BANK HOLD
+# The hold alone, and range A of the whole filter after its operating point, at the three corners and
+# the crossings, each with IREF 10% low, nominal and 10% high. signoff sim adds the points of the ac
+# rows that move temperature and supply, and the filter's table leaves them out.
+HOLD_CORNERS := tt ff_hot $(CROSSINGS)
+HOLD_LIST := $(subst $(space),$(comma),$(HOLD_CORNERS))
+HOLD_RUN := signoff sim $(RECORDS_CONFIG) capbank_hold ac --corner $(HOLD_LIST) --at iref_dc=22.5u$(comma)25u$(comma)27.5u --samples 0 -j 4
+
+hold: netlists layout
+	@mkdir -p build/records && rm -f build/records/hold.log
+	@echo "$(HOLD_RUN)"
+	@$(call records_sim,build/records/hold.log,--out build/records/hold,$(HOLD_RUN))
+	python3 -m bqmeas corners build/records/hold.log --bench capbank_hold $(HOLD_CORNERS:%=--corner %) \
+	    --figure trip_pct --figure delay_ns --figure static_ua \
+	    --title "Start-up hold of the capacitor bank" --run "make hold" \
+	    --note "From \`$(HOLD_RUN)\`, the bank's schematic alone with a copy of the conveyor's IBP diode, fed 9.86 uA scaled by IREF/25 uA. The trip is the IBP at which ready crosses VDD/2 on a ramp from zero over 10 ms, in percent of the IBP fed. The delay runs from the start of a 100 ns IBP edge, 1 us after VDD, to the switch gate line falling through VDD/2. The static current is the bank's own from VDD, released in range A." \
+	    --out doc/records/hold.md
+	awk -F: '$$1 !~ / (temp|vdd)=/' build/records/hold.log > build/records/hold_corners.log
+	python3 -m bqmeas corners build/records/hold_corners.log --bench ac $(HOLD_CORNERS:%=--corner %) \
+	    --figure fc_a_mhz --figure fc_b_mhz \
+	    --title "Range A of the filter after the hold releases" --run "make hold" \
+	    --note "From \`$(HOLD_RUN)\`, the ac bench on the extracted biquad with RANGE low for fc_a and high for fc_b. A bank left holding gives fc_a equal to fc_b." \
+	    --out doc/records/hold_release.md
+	@cat doc/records/hold.md doc/records/hold_release.md
 
 # VCM SOURCE IMPEDANCE
 vcm_sweep: netlists
