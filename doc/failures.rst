@@ -284,6 +284,25 @@ to B (tt, ss_cold, ff_hot), 0.6, 0.6 and 0.9 uA back to A, and 2.3, 1.8 and 2.9 
 The start-up pulse, a figure with no limit, is 304, 501 and 195 uA (367, 500 and 120 uA before).
 ``signoff run signoff/biquad.toml`` gives SIGNOFF PASS.
 
+Hold never released at -40 C and 1.98 V
+   The trip set half a copy of IBP1 (S1, 4.9 uA, since IBP1 carries 9.86 uA in the filter and not the
+   11.25 uA of the first block bench) against D1 and D2, two 0.42/10 um nfets in series with their gates on
+   VDD. Their current followed supply, temperature and process, from 2.3 uA at ss_cold to 5.6 uA at ff,
+   -40 C and 1.98 V. There, and at tt, -40 C and 1.98 V with IREF 22.5 uA, ``ready`` never rose. Both
+   switches stayed closed, the filter stayed in range B with RANGE low (fc_a = fc_b = 34.3 MHz at
+   ff_cold_1v98_rclow, schematic), the bank drew 41 uA, and the power-up rows passed because nothing
+   switched.
+
+   The pull-down is now a ratio of the bias. S2 copies an eighth of the IBP diode into D0, and D1 sinks
+   twice that, so CR charges with half of S1 whatever the corner. A leak holds ``ready`` low without IREF.
+   LP feeds LD only while ``ready`` is low, and LN copies a tenth of it (30 to 100 nA). ``ready`` then
+   rises once IBP is 1.2 to 3.7% up, the switch gate line falls 380 to 720 ns after the IBP edge, and
+   the bank draws 3.6 to 5.6 uA once released, at tt, ss_cold, ff_hot and the six crossings with IREF
+   22.5 to 27.5 uA (``make hold``). fc_a is 2.0 to 2.1 times fc_b at every one of those points (extracted).
+   The rows fc_a_cold_1v98 and fc_a_tt_cold_iref_low run the ac bench where the hold stuck, and the power-up
+   bench now prints the switch gate lines before the first edge (powerup_gate_a), also at IREF 22.5 uA
+   and at -40 C, 1.98 V.
+
 Conveyor candidates for THD over the operating conditions (open)
    THD over the stated operating conditions (``make conditions``, extracted, conveyor as drawn) gives
    thd_a of -38.1, -35.4 and -35.9 dB at the worst combination of tt, ss_cold and ff_hot (IREF 22.5 uA,

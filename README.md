@@ -124,6 +124,7 @@ Runs too long for CI are make targets, each recording its result:
 | `make temperature` | fc, gain and noise from -40 to 125 C on the transistors (doc/records/temperature.md) |
 | `make datasheet_plots` | the datasheet's typical curves (doc/records/curves.md) |
 | `make crossings`, `make mismatch_corners`, `make vcm_sweep`, `make conveyor_corners`, `make thd_references` | crossings, mismatch at the extreme corners, the VCM source impedance, the conveyor alone and THD against VCM and IREF (doc/design_review.rst) |
+| `make hold` | the capacitor bank's start-up hold (trip, delay, static current) and fc of the filter at the three corners and the crossings, IREF 22.5, 25 and 27.5 uA (doc/records/hold.md, doc/records/hold_release.md) |
 | `make ccii_block`, `make capbank_ron`, `make bias_block` | one block at one corner, `CORNER=ss_cold` (tt by default) |
 | `make reference` | the filter with ideal conveyors, a design aid that is never part of the IP |
 
