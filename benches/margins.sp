@@ -1,4 +1,4 @@
-* margins: V_DS - V_DSsat of every device of the filter that carries idle current
+* margins: V_DS - V_DSsat of the conveyors and the bias mirror at the operating point
 .include ../spice/wispbq.spice
 .param vdd=1.8
 
@@ -16,6 +16,8 @@ rrng rngs rng 1k
 iin mid in dc 0
 rs in mid 50k
 cs in mid 0.2p
+* show prints 21 characters of each device path, and the post fails on a judged device whose path it cuts,
+* so the instance names on the way down stay short.
 xdut in out vcm rng iref vdd 0 wispbq
 cl out mid 0.2p
 vs out l 0

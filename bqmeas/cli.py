@@ -13,7 +13,7 @@ from .fit import fit_folder, write_params
 from .headroom import headroom
 from .linearity import compression, intermod, tone_point
 from .loop import check_injection, loop_gain, margins
-from .margins import carrying, instance_nets, instance_of, on_nets, parse_show, swing_margins, worst
+from .margins import carrying, instance_nets, judged, on_nets, parse_show, read_cells, swing_margins, worst
 from .records import corner_table, joined_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
@@ -191,14 +191,14 @@ def chosen_devices(args, file, nets):
 
 
 def run_margins(args):
-    nets = netlist_nets(args)
-    device, least = worst(chosen_devices(args, args.file, nets))
-    label = device["name"].split(".")
-    where = ".".join(label[1:-1]) if len(label) > 2 else device["name"]
-    terminals = nets.get(instance_of(device["name"]) or "")
-    if terminals:
-        where += " (drain {}, gate {}, source {})".format(*terminals)
-    return [(f"{args.name}_mv", 1e3 * least), (f"{args.name}_device", where)]
+    cells = read_cells([(file, read_text(args, file)) for file in args.netlist])
+    devices = judged(parse_show(read_text(args, args.file), args.file), cells, args.block, args.least_current)
+    device, least = worst(devices)
+    drain, gate, source = device["nets"]
+    instance = device["path"].rpartition(".")[2]
+    where = (f"{args.name} set by {device['block']}, {instance} (drain {drain}, gate {gate}, source {source}): "
+             f"vds {device['vds']:.4g} V, vdsat {device['vdsat']:.4g} V, id {1e6 * device['id']:.4g} uA")
+    return [(f"{args.name}_mv", 1e3 * least), where]
 
 
 def run_swing(args):
@@ -446,9 +446,14 @@ def parser():
     command.add_argument("--name", default="swing")
     command.set_defaults(run=run_swing)
 
-    command = commands.add_parser("margins", parents=[common, devices],
-                                  help="least V_DS - V_DSsat of the devices that carry current")
+    command = commands.add_parser("margins", parents=[common],
+                                  help="least V_DS - V_DSsat of the devices of the named blocks")
     command.add_argument("file")
+    command.add_argument("--netlist", action="append", required=True,
+                         help="netlists that hold the device paths, the bench's own deck among them")
+    command.add_argument("--block", action="append", required=True,
+                         help="instance name of a block whose devices are judged (xin, xbias)")
+    command.add_argument("--least-current", type=positive, default=0.5e-6)
     command.add_argument("--name", default="margin")
     command.set_defaults(run=run_margins)
 
@@ -532,7 +537,12 @@ def main(argv=None):
         return 2
 
     # Print only once every figure is measured
-    for name, value in figures:
+    # A bare string is a line of text, which signoff does not judge.
+    for item in figures:
+        if isinstance(item, str):
+            print(item)
+            continue
+        name, value = item
         text = value if isinstance(value, str) else f"{value:.8g}"
         print(f"{name} = {text}")
     return 0

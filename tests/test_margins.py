@@ -6,15 +6,123 @@ import pytest
 
 from bqmeas.table import write_table
 
+from bqmeas.cli import main
+
 from helpers import CASES, printed, run
 
 SHOW = CASES / "margins_show.txt"
 CELLS = CASES / "margins_cells.spice"
+FILTER = {"show.txt": CASES / "margins_filter_show.txt", "cells.spice": CASES / "margins_filter_cells.spice",
+          "run.sp": CASES / "margins_filter_deck.sp"}
+BLOCKS = ("--block", "xin", "--block", "xfil", "--block", "xbias")
 
 
-def margins(capsys, directory, *extra):
-    return dict(printed(capsys, "margins", "show.txt", "--netlist", "cells.spice", *extra,
-                        "--dir", str(directory), text=("margin_device",)))
+def margins(capsys, directory, *blocks):
+    assert main(["margins", "show.txt", "--netlist", "cells.spice", "--netlist", "run.sp",
+                 *(blocks or BLOCKS), "--dir", str(directory)]) == 0
+    figure, device = capsys.readouterr().out.splitlines()
+    name, equals, value = figure.partition(" = ")
+    assert name == "margin_mv" and equals and " = " not in device
+    return float(value), device
+
+
+def failure(directory, *extra):
+    done = run("margins", "show.txt", "--netlist", "cells.spice", "--netlist", "run.sp", *BLOCKS, *extra,
+               "--dir", str(directory))
+    assert done.returncode == 2 and done.stdout == ""
+    return done.stderr
+
+
+@pytest.fixture
+def filter_folder(tmp_path):
+    for name, case in FILTER.items():
+        shutil.copy(case, tmp_path / name)
+    return tmp_path
+
+
+def edit(folder, file, old, new):
+    text = (folder / file).read_text()
+    assert old in text
+    (folder / file).write_text(text.replace(old, new))
+
+
+def test_known_worst(filter_folder, capsys):
+    value, device = margins(capsys, filter_folder)
+    assert value == pytest.approx(60.0, abs=0.01)
+    assert device == ("margin set by xdut.xbq1.xin, x6 (drain xin_g, gate a, source xin_cs): "
+                      "vds 0.12 V, vdsat 0.06 V, id 20 uA")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(filter_folder, capsys, order):
+    blocks = (filter_folder / "show.txt").read_text().split("\n\n")
+    (filter_folder / "show.txt").write_text("\n\n".join(blocks[::order]))
+    assert margins(capsys, filter_folder)[0] == pytest.approx(60.0, abs=0.01)
+    # the pair given more room leaves PX of the schematic conveyor the worst
+    edit(filter_folder, "show.txt", "0.120", "0.300")
+    value, device = margins(capsys, filter_folder)
+    assert value == pytest.approx(100.0, abs=0.01)
+    assert device.startswith("margin set by xdut.xbq2.xfil, xpx0 (drain px, gate g, source vdd)")
+
+
+def test_bank_left_out(filter_folder, capsys):
+    # the bank's pull-downs are worse, flat and in the schematic, and count only when the bank is named
+    assert margins(capsys, filter_folder)[0] == pytest.approx(60.0, abs=0.01)
+    value, device = margins(capsys, filter_folder, *BLOCKS, "--block", "xbank")
+    assert value == pytest.approx(-700.0, abs=0.01)
+    assert device.startswith("margin set by xdut.xbq2.xbank, xd1 ")
+    edit(filter_folder, "show.txt", "0.800", "0.100")
+    value, device = margins(capsys, filter_folder, *BLOCKS, "--block", "xbank")
+    assert value == pytest.approx(-500.0, abs=0.01)
+    assert device.startswith("margin set by xdut.xbq1.xbank, x7 (drain xbank_dm, gate vdd, source vss)")
+
+
+def test_capacitors_and_idle_devices_left_out(filter_folder, capsys):
+    # x5 and xcn have drain and source on one net; with them apart, x5 sets the figure
+    edit(filter_folder, "cells.spice", "X5 xin_cs xin_vn xin_cs", "X5 xin_cs xin_vn xin_vt")
+    assert margins(capsys, filter_folder)[0] == pytest.approx(-100.0, abs=0.01)
+    edit(filter_folder, "show.txt", "2.0e-05           2.3e-06", "2.0e-07           2.3e-06")
+    assert margins(capsys, filter_folder)[0] == pytest.approx(-100.0, abs=0.01)
+    edit(filter_folder, "show.txt", "1.5e-05           2.0e-05", "1.5e-05           1.0e-07")
+    assert margins(capsys, filter_folder)[0] == pytest.approx(100.0, abs=0.01)
+
+
+def test_cut_name_of_a_left_out_device_passes(filter_folder, capsys):
+    edit(filter_folder, "show.txt", "xdut.xbq2.xbank.xd1:n", "xdut.xbq2.xbank.xd1x")
+    assert margins(capsys, filter_folder)[0] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("file, old, new, message", [
+    ("show.txt", "0.450", "0.4x0", "not a number"),
+    ("show.txt", "0.060", "", "values for"),
+    ("show.txt", "      vdsat", "      vdx", "lacks"),
+    ("show.txt", "      model xdut.xbq1.x6", "      mode xdut.xbq1.x6", "no model row"),
+    ("show.txt", "xdut.xbq2.xfil.xpx0:", "xdut.xbq2.xfil.xpx0x", "cut the device name"),
+    ("show.txt", "xdut.xbq1.x3:", "xdut.xbq1.x33:", "no instance x33 in biquad"),
+    ("run.sp", "xdut in out", "xdt in out", "no instance xdut in the top level"),
+    ("cells.spice", "X6 xin_g a xin_cs VSS sky130", "X6 w=4", "without nets"),
+    ("cells.spice", ".subckt bias", ".subckt biquad", "defined twice"),
+])
+def test_garbled_input_fails(filter_folder, file, old, new, message):
+    edit(filter_folder, file, old, new)
+    assert message in failure(filter_folder)
+
+
+@pytest.mark.parametrize("missing", ["show.txt", "cells.spice", "run.sp"])
+def test_missing_file_fails(filter_folder, missing):
+    (filter_folder / missing).unlink()
+    assert "no such file" in failure(filter_folder)
+
+
+def test_no_judged_device_fails(filter_folder):
+    done = run("margins", "show.txt", "--netlist", "cells.spice", "--netlist", "run.sp", "--block", "xout",
+               "--dir", str(filter_folder))
+    assert done.returncode == 2 and "no device of xout" in done.stderr
+
+
+def test_blocks_and_netlist_are_required(filter_folder):
+    done = run("margins", "show.txt", "--netlist", "cells.spice", "--dir", str(filter_folder))
+    assert done.returncode == 2 and "--block" in done.stderr
 
 
 @pytest.fixture
@@ -22,68 +130,6 @@ def folder(tmp_path):
     shutil.copy(SHOW, tmp_path / "show.txt")
     shutil.copy(CELLS, tmp_path / "cells.spice")
     return tmp_path
-
-
-def test_known_worst(folder, capsys):
-    result = margins(capsys, folder)
-    assert result["margin_mv"] == pytest.approx(60.0, abs=0.01)
-    assert result["margin_device"] == "xdut.xbq1.x6 (drain xin_g, gate a, source xin_cs)"
-
-
-def test_idle_devices_left_out(folder, capsys):
-    # x5 has the smallest V_DS - V_DSsat only if its zero current were counted
-    text = SHOW.read_text().replace("0.900", "0.010")
-    (folder / "show.txt").write_text(text)
-    assert margins(capsys, folder)["margin_mv"] == pytest.approx(60.0, abs=0.01)
-
-
-def test_negative_vds_is_a_magnitude(folder, capsys):
-    # A drain and source swapped by the extraction give a negative V_DS
-    result = margins(capsys, folder, "--least-current", "4e-6", "--nets", "tail", "cs")
-    assert result["margin_mv"] == pytest.approx(60.0, abs=0.01)
-    result = margins(capsys, folder, "--least-current", "1.2e-5")
-    assert result["margin_mv"] == pytest.approx(60.0, abs=0.01)
-    text = SHOW.read_text().replace("0.120", "0.520")
-    (folder / "show.txt").write_text(text)
-    result = margins(capsys, folder, "--least-current", "1.2e-5")
-    assert result["margin_mv"] == pytest.approx(150.0, abs=0.01)
-    assert result["margin_device"].startswith("xdut.xbq1.x4 ")
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_in_both_orders(folder, capsys, order):
-    blocks = SHOW.read_text().split("\n\n")
-    (folder / "show.txt").write_text("\n\n".join(blocks[::order]))
-    result = margins(capsys, folder, "--nets", "cs")
-    assert result["margin_mv"] == pytest.approx(60.0, abs=0.01)
-    # and with the tail the worst
-    text = "\n\n".join(blocks[::order]).replace("-0.250", "-0.130")
-    (folder / "show.txt").write_text(text)
-    result = margins(capsys, folder, "--nets", "cs")
-    assert result["margin_mv"] == pytest.approx(50.0, abs=0.01)
-    assert result["margin_device"].startswith("xdut.xbq1.x3 ")
-
-
-def test_nets_need_the_netlist(folder):
-    done = run("margins", "show.txt", "--nets", "cs", "--dir", str(folder))
-    assert done.returncode == 2 and "--netlist" in done.stderr
-
-
-@pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace("0.450", "0.4x0"), "not a number"),
-    (lambda text: text.replace("0.060", ""), "values for"),
-    (lambda text: text.replace("      vdsat", "      vdx"), "lacks"),
-    (lambda text: "", "no MOS device"),
-])
-def test_garbled_show_fails(folder, damage, message):
-    (folder / "show.txt").write_text(damage(SHOW.read_text()))
-    done = run("margins", "show.txt", "--netlist", "cells.spice", "--dir", str(folder))
-    assert done.returncode == 2 and message in done.stderr
-
-
-def test_missing_file_fails(tmp_path):
-    done = run("margins", "show.txt", "--dir", str(tmp_path))
-    assert done.returncode == 2 and "no such file" in done.stderr
 
 
 def test_headroom_from_show_files(folder, capsys):
