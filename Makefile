@@ -1,6 +1,10 @@
 # wispbq: netlists, tests, block benches and sign-off
 
 .DEFAULT_GOAL := all
+
+# The layout rules read PDK_ROOT as they are included, so its default comes first.
+export PDK_ROOT ?= /opt/pdk
+
 include mk/xschem.mk
 include mk/records.mk
 include mk/layout.mk
@@ -14,7 +18,6 @@ TT_BENCHES := ac noise thd supply function step stability headroom margins
 # Every recipe, and the post scripts that signoff starts from them, finds the project's own Python
 # first, because a managed system Python refuses the packages.
 VENV := .venv
-export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_PACKAGES := numpy scipy pytest
 
