@@ -106,6 +106,13 @@ and the model:
     make setup
     make
 
+Every make target finds the kit under `/opt/pdk` when PDK_ROOT is not set. `signoff` started by hand runs
+the post steps with the first `python3` on PATH, and they need numpy and scipy, so the environment is
+activated first:
+
+    . .venv/bin/activate
+    signoff run signoff/biquad.toml
+
 One command then runs the whole filter at tt and prints its table, and one runs the tests:
 
     make tt
