@@ -12,7 +12,9 @@ include mk/model.mk
 include mk/sweeps.mk
 
 SIGNOFF_RUNS := signoff/wispbq.toml signoff/biquad.toml
-TT_BENCHES := ac noise thd supply function step stability headroom margins
+
+# ngspice runs at once in make tt
+JOBS ?= 2
 
 # PYTHON ENVIRONMENT
 # Every recipe, and the post scripts that signoff starts from them, finds the project's own Python
@@ -39,18 +41,22 @@ test: setup
 signoff: netlists layout
 	@for config in $(SIGNOFF_RUNS); do signoff run $$config || exit 1; done
 
-# the whole filter at tt, one bench after the other without mismatch, with its table
-# signoff sim exits 1 for a missed row, which the table shows; any other failure stops here.
+# the rows of the whole filter that belong to tt, one bench after the other without mismatch, with their table
+# signoff sim exits 1 for a missed row, which the table shows; any other failure stops here. A bench with
+# rows at another corner's operating conditions also runs those points at tt, and the table leaves them out.
 tt: setup netlists layout model
 	@rm -rf build/tt && mkdir -p build/tt
-	@for bench in $(TT_BENCHES); do \
+	@benches=$$(python3 -m bqmeas rows signoff/wispbq.toml --corner tt) || exit 1; \
+	runs=""; \
+	for bench in $$benches; do \
 	    echo "$$(date +%T) $$bench: started"; \
-	    signoff sim signoff/wispbq.toml $$bench --corner tt --samples 0 --out build/tt/$$bench > build/tt/$$bench.log 2>&1; \
+	    signoff sim signoff/wispbq.toml $$bench --corner tt --samples 0 -j $(JOBS) --out build/tt/$$bench \
+	        > build/tt/$$bench.log 2>&1; \
 	    status=$$?; echo "$$(date +%T) $$bench: ended, exit $$status"; \
 	    if [ $$status -gt 1 ]; then tail -n 20 build/tt/$$bench.log; exit 1; fi; \
-	done
-	python3 -m bqmeas join $(foreach bench,$(TT_BENCHES),--run build/tt/$(bench) build/tt/$(bench).log) \
-	    --drawn biquad --out build/tt/table.md
+	    runs="$$runs --run build/tt/$$bench build/tt/$$bench.log"; \
+	done; \
+	python3 -m bqmeas join --config signoff/wispbq.toml --corner tt $$runs --drawn biquad --out build/tt/table.md
 	@echo; cat build/tt/table.md
 
 # the response plot of the README, from the ac bench at tt

@@ -14,7 +14,7 @@ from .headroom import headroom
 from .linearity import compression, intermod, tone_point
 from .loop import check_injection, loop_gain, margins
 from .margins import carrying, instance_nets, judged, on_nets, parse_show, read_cells, swing_margins, worst
-from .records import corner_table, joined_table, spread_table
+from .records import corner_rows, corner_table, joined_table, spread_table
 from .response import noise_at, peak, response_figures
 from .spectrum import thd, tone_gain
 from .table import MeasureError, Table, read_table
@@ -250,11 +250,17 @@ def run_records(args):
 
 
 def run_join(args):
-    rows = joined_table([(Path(folder) / "spec" / "table.md", log) for folder, log in args.run_pair], args.drawn)
+    wanted, _ = corner_rows(args.config, args.corner)
+    rows = joined_table(args.run_pair, args.drawn, wanted)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(rows) + "\n")
     return []
+
+
+def run_rows(args):
+    _, benches = corner_rows(args.config, args.corner)
+    return [" ".join(benches)]
 
 
 def timed_run(args, column, window, what):
@@ -475,7 +481,15 @@ def parser():
                                  help="add rows of the change from this sweep point, in percent")
         command.set_defaults(run=run_records)
 
-    command = commands.add_parser("join", help="one table from several signoff sim runs, naming the netlist")
+    command = commands.add_parser("rows", help="the benches that print the rows of one corner, without mismatch")
+    command.add_argument("config")
+    command.add_argument("--corner", required=True)
+    command.set_defaults(run=run_rows)
+
+    command = commands.add_parser("join", help="one table of a corner's rows from several signoff sim runs, "
+                                               "naming the netlist")
+    command.add_argument("--config", required=True, help="the configuration whose rows at --corner are kept")
+    command.add_argument("--corner", required=True)
     command.add_argument("--run", dest="run_pair", nargs=2, action="append", required=True, metavar=("FOLDER", "LOG"),
                          help="the --out folder of a signoff sim run and its printed output")
     command.add_argument("--drawn", required=True, help="the drawn cell, named in each status")

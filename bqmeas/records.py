@@ -1,5 +1,9 @@
+import csv
+import math
 import re
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .table import MeasureError
 
@@ -163,8 +167,49 @@ def spread_table(path, benches, corners):
     return lines
 
 
+# ROWS OF A CONFIGURATION AT ONE CORNER
+def read_config(path):
+    """The [[bench]] and [[spec]] entries of a signoff configuration and of every file it includes.
+
+    Included paths are taken from the project's root, as signoff takes them, so run this from there."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    benches, specs = list(data.get("bench", [])), list(data.get("spec", []))
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_benches, more_specs = read_config(name)
+        benches += more_benches
+        specs += more_specs
+    return benches, specs
+
+
+def corner_rows(path, corner):
+    """Rows judged at corner without mismatch, by name, and the benches that print them, in order.
+
+    A row belongs to the corner when it names no corners or names this one; rows with samples are left
+    out, since make tt runs none."""
+    benches, specs = read_config(path)
+    names = [bench.get("name") for bench in benches]
+    rows = {}
+    for spec in specs:
+        name, figure = spec.get("name"), spec.get("figure", "")
+        if not name or "." not in figure:
+            raise MeasureError(f"{path}: a row without a name or a BENCH.FIGURE ({spec})")
+        if spec.get("samples") or corner not in spec.get("corners", [corner]):
+            continue
+        if figure.partition(".")[0] not in names:
+            raise MeasureError(f"{path}: row {name} reads {figure}, and no bench has that name")
+        rows[name] = spec
+    if not rows:
+        raise MeasureError(f"{path}: no row is judged at {corner}")
+    used = {spec["figure"].partition(".")[0] for spec in rows.values()}
+    return rows, [name for name in names if name in used]
+
+
 SOURCE = re.compile(r"Not a sign-off\. Schematic of (?P<cells>[\w, ]+?)(?:;|\.|$)")
-STATUS = re.compile(r" on the schematic$")
+STATUS = re.compile(r"(?P<verdict>.+?) on the schematic(?: \(stretch\))?$")
 
 
 def netlist_source(path):
@@ -180,34 +225,86 @@ def netlist_source(path):
     return [cell.strip() for cell in found[0]["cells"].split(",")]
 
 
-def joined_table(runs, drawn):
-    """One markdown table from the tables of several signoff sim runs, each status naming the netlist.
+def run_rows(folder):
+    """Rows of one signoff sim run: the lines of spec/table.md, each with the row name from values.csv.
 
-    runs is a list of (table.md, log) pairs. A run whose log names the drawn cell among its schematics
-    is labelled schematic, any other extracted."""
-    header = None
-    lines = []
-    for table_path, log_path in runs:
-        label = "schematic" if drawn in netlist_source(log_path) else "extracted"
+    values.csv has a line for each value, and table.md one for each row and place, in the same order. The
+    place and the worst, least and greatest values are compared on every line, so that a name is never
+    put on another row's line."""
+    table_path, values_path = Path(folder) / "spec" / "table.md", Path(folder) / "spec" / "values.csv"
+    try:
+        lines = [line for line in table_path.read_text().splitlines() if line.strip()]
+        values = list(csv.DictReader(values_path.read_text().splitlines()))
+    except OSError as error:
+        raise MeasureError(f"{error.filename}: cannot be read ({error.strerror})") from None
+    if len(lines) < 3 or not lines[1].startswith("|---"):
+        raise MeasureError(f"{table_path}: no table with rows")
+    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+
+    # one group of values for each row and place
+    groups = []
+    for value in values:
+        key = (value.get("row"), value.get("where"))
+        if not all(key):
+            raise MeasureError(f"{values_path}: a line without a row or place ({value})")
         try:
-            rows = [line for line in open(table_path).read().splitlines() if line.strip()]
-        except OSError as error:
-            raise MeasureError(f"{table_path}: cannot be read ({error})") from None
-        if len(rows) < 3 or not rows[1].startswith("|---"):
-            raise MeasureError(f"{table_path}: no table with rows")
+            number = float(value.get("value"))
+        except (TypeError, ValueError):
+            raise MeasureError(f"{values_path}: row {key[0]} has the value '{value.get('value')}'") from None
+        if groups and groups[-1][0] == key:
+            groups[-1][1].append(number)
+        else:
+            groups.append((key, [number]))
+    if len(lines) - 2 != len(groups):
+        raise MeasureError(f"{table_path} has {len(lines) - 2} rows and {values_path} {len(groups)}")
+
+    rows = []
+    for line, ((name, where), numbers) in zip(lines[2:], groups):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(header):
+            raise MeasureError(f"{table_path}: a row does not parse ({line})")
+        entry = dict(zip(header, cells))
+        try:
+            printed = [float(entry[column]) for column in ("Worst", "Least", "Greatest")]
+        except (KeyError, ValueError):
+            printed = None
+        close = lambda shown, value: math.isclose(shown, value, rel_tol=1e-4, abs_tol=1e-9)
+        if (printed is None or entry.get("Where") != where or not any(close(printed[0], value) for value in numbers)
+                or not close(printed[1], min(numbers)) or not close(printed[2], max(numbers))):
+            raise MeasureError(f"{table_path}: the line '{line}' does not match row {name} at {where} "
+                               f"in {values_path}")
+        rows.append((name, cells))
+    return lines[:2], rows
+
+
+def joined_table(runs, drawn, wanted):
+    """One markdown table of the rows in wanted from several signoff sim runs, each status naming the netlist.
+
+    runs is a list of (folder, log) pairs. A run whose log names the drawn cell among its schematics
+    is labelled schematic, any other extracted. A stretch row is printed as reached or not, never missed."""
+    header, lines, seen = None, [], set()
+    for folder, log_path in runs:
+        label = "schematic" if drawn in netlist_source(log_path) else "extracted"
+        top, rows = run_rows(folder)
         if header is None:
-            header = rows[:2]
-        elif rows[:2] != header:
-            raise MeasureError(f"{table_path}: its columns differ from the first table's")
-        for row in rows[2:]:
-            cells = row.strip().strip("|").split("|")
-            if len(cells) != len(header[0].strip().strip("|").split("|")):
-                raise MeasureError(f"{table_path}: a row does not parse ({row})")
-            status = cells[-1].strip()
-            if not status:
-                raise MeasureError(f"{table_path}: a row has no status ({row})")
-            cells[-1] = " " + STATUS.sub("", status) + f", {label} {drawn} "
-            lines.append("|" + "|".join(cells) + "|")
+            header = top
+        elif top != header:
+            raise MeasureError(f"{folder}: its table's columns differ from the first table's")
+        for name, cells in rows:
+            if name not in wanted:
+                continue
+            match = STATUS.fullmatch(cells[-1])
+            if not match:
+                raise MeasureError(f"{folder}: row {name} has the status '{cells[-1]}'")
+            verdict = match["verdict"]
+            if wanted[name].get("stretch"):
+                verdict = ("reached" if verdict == "met" else "not reached") + " (stretch)"
+            cells[-1] = f"{verdict}, {label} {drawn}"
+            lines.append("| " + " | ".join(cells) + " |")
+            seen.add(name)
     if header is None:
         raise MeasureError("no runs to join")
+    missing = [name for name in wanted if name not in seen]
+    if missing:
+        raise MeasureError(f"no run printed the row(s) {', '.join(missing)}")
     return header + lines

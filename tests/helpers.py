@@ -18,5 +18,6 @@ def printed(capsys, *argv, text=()):
 
 def run(*argv, cwd=ROOT):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = str(ROOT)
     return subprocess.run([sys.executable, "-m", "bqmeas", *argv], cwd=cwd, env=env,
                           capture_output=True, text=True, timeout=60)

@@ -144,55 +144,168 @@ def test_spread_garbled_fails(tmp_path, old, new, message):
     assert message in result.stderr
 
 
+# ROWS OF ONE CORNER
+@pytest.fixture
+def config(tmp_path):
+    (tmp_path / "rows.toml").write_text((CASES / "rows.toml").read_text())
+    (tmp_path / "limits.toml").write_text((CASES / "rows_limits.toml").read_text())
+    return tmp_path
+
+
+@pytest.mark.parametrize("corner, benches", [("tt", "noise supply thd"), ("ss_cold", "margins thd")])
+def test_rows_of_a_corner(config, corner, benches):
+    result = run("rows", "rows.toml", "--corner", corner, cwd=config)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == benches + "\n"
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "limits.toml").unlink(), "cannot be read"),
+    (lambda folder: (folder / "limits.toml").write_text("[[spec]\nname = "), "cannot be read"),
+    (lambda folder: (folder / "limits.toml").write_text(
+        '[[spec]]\nname = "x"\nfigure = "ac.fc_a_mhz"\nmax = 1\n'), "no bench has that name"),
+    (lambda folder: (folder / "limits.toml").write_text('[[spec]]\nname = "x"\nmax = 1\n'), "BENCH.FIGURE"),
+])
+def test_rows_fail_on_a_bad_configuration(config, damage, message):
+    damage(config)
+    result = run("rows", "rows.toml", "--corner", "tt", cwd=config)
+    assert result.returncode == 2 and message in result.stderr
+
+
+def test_rows_fail_for_a_corner_without_rows(config):
+    # thd_a names no corners, so it belongs to every corner until it names tt
+    text = (config / "rows.toml").read_text()
+    (config / "rows.toml").write_text(text.replace('name = "thd_a"\n', 'name = "thd_a"\ncorners = ["tt"]\n'))
+    assert run("rows", "rows.toml", "--corner", "ff_hot", cwd=config).stdout == "margins\n"
+    result = run("rows", "rows.toml", "--corner", "ff_cold", cwd=config)
+    assert result.returncode == 2 and "no row is judged at ff_cold" in result.stderr
+
+
 # JOINED TABLE OF SEVERAL RUNS
 TABLE_HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
                 "|---|---|---|---|---|---|---|---|\n")
 
 
-def sim_run(folder, row, status, schematic_cells):
+def sim_run(folder, rows, schematic_cells):
+    """A signoff sim run folder and log; rows are (name, about, value, where, status)."""
     (folder / "spec").mkdir(parents=True)
-    (folder / "spec" / "table.md").write_text(
-        TABLE_HEADER + f"| {row} | at most 2.2 | 1.9 | mA | tt | 1.9 | 1.9 | {status} |\n")
+    table, values = TABLE_HEADER, "row,where,value,unit,netlist\n"
+    for name, about, value, where, status in rows:
+        table += f"| {about} | at most 2.2 | {value} | mA | {where} | {value} | {value} | {status} |\n"
+        values += f"{name},{where},{value},mA,schematic\n"
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "spec" / "values.csv").write_text(values)
     log = folder.with_suffix(".log")
-    log.write_text(f"row x, {status}: 1.9\nNot a sign-off. Schematic of {schematic_cells}; runs in {folder}/spec\n")
+    log.write_text(f"row x, met on the schematic: 1.9\nNot a sign-off. Schematic of {schematic_cells}; "
+                   f"runs in {folder}/spec\n")
     return [str(folder), str(log)]
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_join_names_each_netlist(tmp_path, order):
-    runs = [sim_run(tmp_path / "supply", "Supply current", "met on the schematic", "bias"),
-            sim_run(tmp_path / "thd", "THD, range A", "missed on the schematic", "bias, biquad")]
+def join(config, runs, order=None):
     arguments = []
-    for index in order:
+    for index in order or range(len(runs)):
         arguments += ["--run", *runs[index]]
-    out = tmp_path / "table.md"
-    result = run("join", *arguments, "--drawn", "biquad", "--out", str(out))
+    return run("join", "--config", "rows.toml", "--corner", "tt", *arguments, "--drawn", "biquad",
+               "--out", "table.md", cwd=config)
+
+
+def standard_runs(config):
+    return [
+        sim_run(config / "supply", [("idd", "Supply current", "1.9", "tt", "met on the schematic")], "bias"),
+        sim_run(config / "noise", [("noise_stretch", "Stretch noise", "16.2", "tt",
+                                    "missed on the schematic (stretch)")], "bias"),
+        sim_run(config / "thd", [
+            ("thd_a", "THD, range A", "-44.7", "tt", "met on the schematic"),
+            ("thd_a_conditions_tt", "THD at 500 Ohm", "-38.2", "tt rload=500", "missed on the schematic"),
+            ("thd_a_conditions_ss_cold", "THD at 1 mOhm", "-39.9", "tt rload=1m", "missed on the schematic"),
+        ], "bias, biquad")]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_join_keeps_the_rows_of_the_corner(config, order):
+    result = join(config, standard_runs(config), order)
     assert result.returncode == 0, result.stderr
-    rows = table_rows(out)
+    rows = table_rows(config / "table.md")
     assert rows["Row"][-1] == "Status"
     assert rows["Supply current"][-1] == "met, extracted biquad"
-    assert rows["THD, range A"][-1] == "missed, schematic biquad"
-    assert list(rows)[1:] == [["Supply current", "THD, range A"][index] for index in order]
+    assert rows["THD, range A"][-1] == "met, schematic biquad"
+    assert rows["THD at 500 Ohm"][-1] == "missed, schematic biquad"
+    assert "THD at 1 mOhm" not in rows
+    expected = ["Supply current", "Stretch noise", "THD, range A", "THD at 500 Ohm"]
+    if order[0] == 2:
+        expected = expected[2:] + expected[1::-1]
+    assert list(rows)[1:] == expected
 
 
-def test_join_fails_without_closing_line(tmp_path):
-    folder, log = sim_run(tmp_path / "supply", "Supply current", "met on the schematic", "bias")
-    Path(log).write_text("row x, met on the schematic: 1.9\n")
-    result = run("join", "--run", folder, log, "--drawn", "biquad", "--out", str(tmp_path / "table.md"))
+@pytest.mark.parametrize("status, shown", [("met on the schematic (stretch)", "reached (stretch)"),
+                                           ("missed on the schematic (stretch)", "not reached (stretch)")])
+def test_join_prints_stretch_rows(config, status, shown):
+    runs = standard_runs(config)
+    text = Path(runs[1][0], "spec", "table.md").read_text()
+    Path(runs[1][0], "spec", "table.md").write_text(text.replace("missed on the schematic (stretch)", status))
+    assert join(config, runs).returncode == 0
+    assert table_rows(config / "table.md")["Stretch noise"][-1] == f"{shown}, extracted biquad"
+
+
+def test_join_reads_a_row_of_several_values(config):
+    # function_tt prints three tone gains, which values.csv lists on three lines and table.md on one
+    runs = standard_runs(config)
+    spec = Path(runs[0][0]) / "spec"
+    (spec / "table.md").write_text(TABLE_HEADER + "| Supply current | at most 2.2 | 1.9 | mA | tt | 1.2 | 1.9 | "
+                                   "met on the schematic |\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nidd,tt,1.9,mA,schematic\n"
+                                     "idd,tt,1.2,mA,schematic\nidd,tt,1.5,mA,schematic\n")
+    assert join(config, runs).returncode == 0
+    assert table_rows(config / "table.md")["Supply current"][:6] == ["at most 2.2", "1.9", "mA", "tt", "1.2", "1.9"]
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nidd,tt,1.9,mA,schematic\n"
+                                     "idd,tt,1.1,mA,schematic\nidd,tt,1.5,mA,schematic\n")
+    result = join(config, runs)
+    assert result.returncode == 2 and "does not match row idd at tt" in result.stderr
+
+
+def test_join_fails_without_closing_line(config):
+    runs = standard_runs(config)
+    Path(runs[0][1]).write_text("row x, met on the schematic: 1.9\n")
+    result = join(config, runs)
     assert result.returncode != 0
     assert "closing line" in result.stderr
 
 
-@pytest.mark.parametrize("garble", ["missing", "empty", "short row"])
-def test_join_fails_on_a_bad_table(tmp_path, garble):
-    folder, log = sim_run(tmp_path / "supply", "Supply current", "met on the schematic", "bias")
-    table = Path(folder) / "spec" / "table.md"
-    if garble == "missing":
+def test_join_fails_on_a_missing_row(config):
+    result = join(config, standard_runs(config)[:2])
+    assert result.returncode == 2
+    assert "no run printed the row(s) thd_a, thd_a_conditions_tt" in result.stderr
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("missing table", "cannot be read"),
+    ("missing values", "cannot be read"),
+    ("empty", "no table"),
+    ("short row", "does not parse"),
+    ("other value", "does not match"),
+    ("extra value", "rows and"),
+    ("unknown status", "has the status"),
+])
+def test_join_fails_on_a_bad_table(config, garble, message):
+    runs = standard_runs(config)
+    spec = Path(runs[0][0]) / "spec"
+    table, values = spec / "table.md", spec / "values.csv"
+    if garble == "missing table":
         table.unlink()
+    elif garble == "missing values":
+        values.unlink()
     elif garble == "empty":
         table.write_text("")
-    else:
+    elif garble == "short row":
         table.write_text(TABLE_HEADER + "| Supply current | 1.9 | met on the schematic |\n")
-    result = run("join", "--run", folder, log, "--drawn", "biquad", "--out", str(tmp_path / "table.md"))
-    assert result.returncode != 0
-    assert result.stderr.startswith("error:")
+    elif garble == "other value":
+        values.write_text(values.read_text().replace("1.9", "1.8"))
+    elif garble == "extra value":
+        values.write_text(values.read_text() + "idd,ss_cold,1.7,mA,schematic\n")
+    else:
+        table.write_text(table.read_text().replace("met on the schematic", "timed out"))
+    result = join(config, runs)
+    assert result.returncode == 2
+    assert result.stderr.startswith("error:") and message in result.stderr
+
+
