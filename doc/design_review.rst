@@ -311,3 +311,86 @@ process, temperature, supply and passives. The source-alone margins are those of
 
 No architecture change was made in this work. The keepers were in the plan, and the other changes are device
 types and sizes, so no further reading of the plan was needed.
+
+Review of the capacitor bank's hold
+-----------------------------------
+
+The landing with the capacitor bank's first start-up hold was reread as netlists and runs, and the findings
+that concern that landing have a row below (the conveyor findings of the same review are input to the new
+conveyor and are not rows here). The rows of ``signoff run signoff/wispbq.toml`` come from its run of
+2026-12-24 after the new hold, the last circuit change, on the extracted biquad; that run ends SIGNOFF OPEN
+with 44 of 52 rows met and the other eight listed in the pending list. Runs named ``make`` are outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - N1
+     - The first hold never released at ff, -40 C, 1.98 V, nor at tt, -40 C, 1.98 V with IREF 22.5 uA: with
+       RANGE low the filter stayed in range B (fc_a = fc_b = 34.3 MHz). Its trip compared a half copy of IBP
+       with two long nfets whose gates sat on VDD, whose current follows supply, temperature and process.
+       The bank's block bench was fed 11.25 uA of IBP instead of the filter's 9.9 uA.
+     - high
+     - The trip is a ratio of bias currents: a half copy of the IBP diode charges the hold capacitor
+       against a nfet mirror that sinks a quarter copy, taken from an eighth copy, and a leak of 30 to
+       100 nA, which stops once the switches release, keeps the switches closed while IREF is absent. The
+       block bench is fed 9.86 uA scaled by IREF/25 uA. Failure note: the hold that never released.
+     - ``make hold`` (three corners and six crossings, IREF 22.5, 25 and 27.5 uA): trip 1.16 to 3.74% of the
+       IBP fed (the spread of about three is the leak's), release 382 to 724 ns after IBP arrives, static
+       current 3.63 to 5.56 uA, and range A at all 27 points (fc_a 67.7 to 68.4 MHz at ff_cold_1v98_rclow).
+       Rows fc_a_cold_1v98 (68.2 MHz at ff, -40 C, 1.98 V) and fc_a_tt_cold_iref_low (52.9 MHz at tt, -40 C,
+       1.98 V, IREF 22.5 uA) are met. The planted fault that puts the pull-down's gates back on VDD is
+       caught by fc_a_cold_1v98 (faults, 4 of 4 passed).
+   * - N2
+     - The power-up rows could not fail when the hold stuck: nothing switched, so every excursion read
+       about zero.
+     - high
+     - The power-up bench prints the highest switch gate line over the 100 ns before the first change to
+       range B, as a fraction of VDD, and runs with IREF as a parameter.
+     - Rows powerup_gate_a at the three corners, with IREF 22.5 uA at the three corners, at ff, -40 C,
+       1.98 V and at tt, -40 C, 1.98 V with IREF 22.5 uA: at most 8.8e-7 VDD against 0.1, so range A holds
+       before the first edge everywhere. The first change to B throws 1.4 to 2.5 uA at OUT at those points
+       (powerup_change_ab rows); the start-up pulse at OUT is 181 to 501 uA peak.
+   * - N3
+     - device_margin read the bank's pull-down nfets, resistors by design (-563.5 mV at ss_cold, -884.8 mV
+       at ff_hot), so its figure meant nothing.
+     - high
+     - The margins bench judges the devices of the conveyors and of the bias mirror, named by their
+       subcircuits, leaves the capacitor bank out and prints the device that sets the figure.
+     - Row device_margin: 56.9 mV at ss_cold and 27.9 mV at ff_hot, both set by PX of biquad 2's filter
+       conveyor (extracted finger between VDD and its PX drain, vds -0.496 V, vdsat 0.468 V at ff_hot). The
+       ff_hot figure misses 50 mV and is in the pending list with its attempts.
+   * - N4
+     - Pending rows whose figures moved under them, so a regression passed as open under an old reason.
+     - medium
+     - Every pending row begins with the worst figure of the run it names. After the sign-off runs, CI
+       compares each row of the filter's configuration with that run's report, and ``make crossings``
+       compares its own rows with its run; a row more than 10% off fails.
+     - The comparison caught a moved row in this work: the hold added devices, which moved the random draws
+       of the mismatch samples, and thd_a_mismatch went from -37.9 dB (sample 29) to -37.2 dB (sample 7) with
+       a second sample missing. The check failed on it until the row carried the new figures. After the
+       rewrite: 8 rows of the filter compared, none failed; 2 rows of the crossings compared, none failed.
+   * - N6
+     - ``make`` failed without PDK_ROOT; ``signoff run`` from a fresh shell failed its post steps (no
+       scipy on the system's Python).
+     - medium
+     - The kit's default path is set before the layout rules read it; the README says to activate the
+       virtual environment before running ``signoff`` by hand.
+     - A fresh clone in a login shell with an empty HOME and no PDK_ROOT: ``make setup``, ``make``, then
+       ``. .venv/bin/activate`` and ``signoff run signoff/biquad.toml`` end in SIGNOFF PASS (2026-12-24).
+   * - N7
+     - The README and the datasheet were behind the runs (layout size, open rows, THD over IREF, fc_a at
+       tt, swapped range-change figures, 500 Ohm said not simulated); ``make tt`` ran other corners' rows
+       and misread stretch rows.
+     - medium
+     - The README's results and the datasheet's figures from the sign-off run named above; the layout
+       size from ``signoff run signoff/biquad.toml``; ``make tt`` runs the rows of tt only.
+     - README and datasheet rewritten from that run (layout 203 by 249 um, 50,669 um2, SIGNOFF PASS).
+       ``make tt`` ran its 10 benches at tt in 12 min 41 s, printing stretch rows as reached and the
+       model and power-up rows; two rows miss there, the conditions rows of range A at tt (-38.2 and
+       -38.8 dB), which are in the pending list.

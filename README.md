@@ -30,67 +30,91 @@ runs the long sweeps. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 | Pin | Use |
 |---|---|
 | IN | signal current in, at about VCM; source of at least 20 kOhm and at most 0.2 pF |
-| OUT | signal current out, into at most 500 Ohm near VCM |
-| VCM | vdd/2 from a source of at most 10 Ohm |
+| OUT | signal current out, into at most 500 Ohm returned within 100 mV of VCM |
+| VCM | vdd/2 +-50 mV, from a source of at most 10 Ohm |
 | RANGE | 1.8 V CMOS, low for range A, high for range B; the first change to B must come 2 us or more after the later of VDD and IREF |
-| IREF | 25 uA into the bias mirror |
+| IREF | 25 uA +-10% into the bias mirror; the power-up rows run it arriving 1 us after VDD |
 | VDD, VSS | 1.62 to 1.98 V |
 
 ## Results
 
-From `signoff run signoff/wispbq.toml --release` on 2026-12-24, with both biquads as the extracted layout (Magic,
-capacitance only) and the bias mirror as a schematic, at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R
-and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Mismatch rows give the least and greatest of 30
-fixed-seed samples at each corner they name.
-
-The release run ends SIGNOFF FAIL, because a release admits no open row and two rows are still missed
-(thd_a_mismatch and the project's device_margin, both in `signoff/pending` with their attempts). The
-ordinary `signoff run` ends SIGNOFF OPEN.
+From `signoff run signoff/wispbq.toml` on 2026-12-24, made after the capacitor bank's hold, the last circuit
+change, with both biquads as the extracted layout (Magic, capacitance only) and the bias mirror as a
+schematic, at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R
+and C). The run ends SIGNOFF OPEN: 44 of its 52 rows are met, and the eight that miss are all in
+`signoff/pending` with their figures (thd_a_mismatch, the project's device_margin and six rows of THD in
+range A over the stated operating conditions). A release run (`--release`) admits no open row, so it would
+end SIGNOFF FAIL; it was not run for this table. Mismatch rows give the least and greatest of 30 fixed-seed
+samples at each corner they name.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| fc_a | MHz | 38 to 68 | 51.9 | 42.3 | 61.3 | met |
+| fc_a | MHz | 38 to 68 | 51.5 | 42.1 | 60.8 | met |
 | fc_b | MHz | 19 to 34 | 24.9 | 20.4 | 30.2 | met |
-| gain_a | dB | 10 to 20 | 16.4 | 16.3 | 16.3 | met |
-| gain_b | dB | 10 to 20 | 15.7 | 15.8 | 15.4 | met |
-| atten_a | dB | at least 12 | 20.8 | 16.6 | 31.7 | met |
+| gain_a | dB | 10 to 20 | 16.3 | 16.2 | 16.2 | met |
+| gain_b | dB | 10 to 20 | 15.7 | 15.8 | 15.3 | met |
+| atten_a | dB | at least 12 | 20.7 | 16.6 | 31.4 | met |
 | atten_b | dB | at least 12 | 17.1 | 16.3 | 20.5 | met |
-| thd_a | dB | at most -40 | -44.7 | -44.2 | -40.5 | met |
-| thd_b | dB | at most -40 | -52.7 | -51.1 | -46.5 | met |
+| thd_a | dB | at most -40 | -44.9 | -44.3 | -40.6 | met |
+| thd_b | dB | at most -40 | -52.8 | -51.1 | -46.6 | met |
 | noise_a | pA/rtHz | at most 25 | 14.2 | 11.8 | 18.5 | met |
-| noise_b | pA/rtHz | at most 25 | 12.7 | 10.7 | 16.3 | met |
-| noise stretch, both ranges | pA/rtHz | at most 15 at tt | 14.2, 12.7 | | | met |
+| noise_b | pA/rtHz | at most 25 | 12.7 | 10.7 | 16.2 | met |
+| noise stretch, both ranges | pA/rtHz | at most 15 at tt | 14.2, 12.7 | | | reached |
 | idd | mA | at most 2.2 at tt | 1.94 | | | met |
-| function_tt, function, three tones through two range changes | dB | 10 to 20 | 15.7 to 16.4 | 15.3 to 15.8 | 15.2 to 16.1 | met |
-| loop_pm, worst of 4 loops, 2 ranges | deg | at least 45 | 55.4 | 49.4 | 61.5 | met |
-| loop_gm | dB | at least 10 | 11.9 | 10.4 | 14.4 | met |
+| function_tt, function, three tones through two range changes | dB | 10 to 20 | 15.6 to 16.3 | 15.3 to 15.8 | 15.2 to 16.0 | met |
+| loop_pm, worst of 4 loops, 2 ranges | deg | at least 45 | 55.5 | 49.6 | 61.7 | met |
+| loop_gm | dB | at least 10 | 11.9 | 10.3 | 14.3 | met |
 | headroom | V | at most 1.62 | 1.51 | 1.59 | 1.42 | met |
-| gain_a_mismatch, gain_b_mismatch | dB | 10 to 20 | 16.1 to 16.7, 15.4 to 15.9 | | | met |
-| idd_mismatch | mA | at most 2.2 | 1.88 to 2.01 | | | met |
-| thd_a_mismatch | dB | at most -40 | -50.1 to -40.7 | -48.8 to -38.9 | | missed in 1 of 30 at ss_cold |
-| thd_b_mismatch | dB | at most -40 | -55.6 to -46.7 | -55.3 to -42.9 | | met |
+| gain_a_mismatch, gain_b_mismatch | dB | 10 to 20 | 16.0 to 16.6, 15.3 to 15.9 | | | met |
+| idd_mismatch | mA | at most 2.2 | 1.87 to 2.00 | | | met |
+| thd_a_mismatch | dB | at most -40 | -50.7 to -42.1 | -49.2 to -37.2 | | missed in 2 of 30 at ss_cold (samples 7 and 6, -37.2 and -38.5 dB) |
+| thd_b_mismatch | dB | at most -40 | -57.5 to -48.5 | -55.0 to -42.3 | | met |
+| model, gain error of the model filter, both ranges | dB | at most 0.5 | 0.011 | 0.011 | 0.052 | met |
+| thd_a over the operating conditions, worst two combinations of each corner (project rows) | dB | at most -40 | -38.2, -38.8 | -35.5, -36.7 | -36.0, -36.4 | missed |
+| thd_b over the operating conditions, the same combinations (project rows) | dB | at most -40 | -43.9, -43.5 | -40.3, -42.3 | -40.4, -40.2 | met |
 | device_margin (project row) | mV | at least 50 | | 56.9 | 27.9 | missed at ff_hot |
-| range_change_ab, range_change_ba (project rows) | uA | at most 10 | 0.8, 4.4 | 0.4, 3.5 | 1.6, 7.1 | met |
+| range_change_ab, range_change_ba (project rows) | uA | at most 10 | 3.5, 0.3 | 2.9, 0.5 | 3.7, 0.3 | met |
+| powerup_change_ab, powerup_edge_ba, powerup_edge_ab (project rows) | uA | at most 10 | 1.6, 0.6, 1.6 | 1.5, 0.6, 1.5 | 2.5, 1.0, 2.5 | met |
+| powerup_gate_a, switch gate line before the first change to B (project row) | VDD | at most 0.1 | below 1e-6 | below 1e-6 | below 1e-6 | met |
+| powerup_change_ab with IREF 22.5 uA, and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.6 | 1.4 | 2.5 | met |
+| range A after power-up at -40 C and 1.98 V (fc_a_cold_1v98 at ff, fc_a_tt_cold_iref_low at tt with IREF 22.5 uA; project rows) | MHz | at least 38 | 52.9 | | 68.2 | met |
+| powerup_change_ab at -40 C and 1.98 V (ff; tt with IREF 22.5 uA), and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.6 | | 2.1 | met |
 | step_overshoot_a, step_overshoot_b (project rows) | % | at most 10 | 0.01, 0.05 | 0.02, 0.04 | 0.01, 0.07 | met |
-| model, gain error of the model filter, both ranges | dB | at most 0.5 | 0.025 | 0.029 | 0.051 | met |
-| model_gain_a (project row) | dB | 10 to 20 | 16.4 | 16.3 | 16.4 | met |
+| model_gain_a (project row) | dB | 10 to 20 | 16.3 | 16.2 | 16.3 | met |
+
+The conditions rows run THD at every combination of IREF 22.5 and 27.5 uA, a load at OUT of 500 Ohm or a short (1 mOhm)
+returned 100 mV below or above VCM, and VCM 50 mV below or above mid-rail, and hold the two worst
+combinations of each corner (the whole 16-combination record is doc/records/conditions_before.md, made
+before the hold on the same conveyor). Every one of the six missed rows has IREF at 22.5 uA and OUT returned 100 mV
+above VCM. The range-A and power-up rows at -40 C and 1.98 V, and those with IREF 22.5 uA, run
+where the first hold of the capacitor bank stuck in range B. fc_a_cold_1v98 sits near the window's top
+(68 MHz) because the passives put it there at -40 C with low R and C, which the crossings list.
 
 The model rows come from the model bench, which cuts each conveyor out of the extracted biquad, fits the
 Verilog-A model to it from its block benches at the corner, and runs the filter once on the transistors and
-once on the model. At tt the model gives fc_a of 52.2 MHz and noise at fc of 14.4 pA/rtHz, against
-51.9 MHz and 14.2 pA/rtHz on the transistors. Its THD is pessimistic by 4 to 6 dB (`make sweeps`, and
-the design failures notes).
+once on the model. At tt the model gives fc_a of 51.9 MHz and noise at fc of 14.4 pA/rtHz, against
+51.5 MHz and 14.2 pA/rtHz on the transistors (same run). Its THD is pessimistic by 4 to 6 dB (`make sweeps`,
+and the design failures notes).
 
 ![Current gain of the whole filter at tt in both ranges](doc/response_tt.png)
 
 The response plot is written by `make plots` (doc/plot_response.py) from the ac bench at tt on the
-extracted biquad; its title names the run. The drawn biquad (182 by 227 um, DRC clean in the kit's KLayout
-deck and Magic's full rules, LVS matched, `signoff run signoff/biquad.toml` gives SIGNOFF PASS) is shown in
-`doc/biquad_layout.png`, written by `make layout_plot`. One biquad alone, loaded by the next biquad's input,
-has fc_a of 54.9, 44.3 and 63.9 MHz extracted at tt, ss_cold and ff_hot.
+extracted biquad; its title names the run. The drawn biquad is 203 by 249 um (50,669 um2, biquad.area_um2 of
+`signoff run signoff/biquad.toml` on 2026-12-24, which ends SIGNOFF PASS with DRC clean in the kit's KLayout
+deck and Magic's full rules and LVS matched). It is shown in `doc/biquad_layout.png`, written by
+`make layout_plot`. One biquad alone, loaded by the next biquad's input, has fc_a of 54.5, 44.0 and 63.3 MHz
+extracted at tt, ss_cold and ff_hot in that run.
+
+The capacitor bank holds both range switches closed until IBP1 of its biquad carries bias. A half copy of
+the IBP diode charges a 25 by 25 um MIM capacitor against a nfet mirror that sinks a quarter copy, so the
+hold node charges with a fixed fraction of the bias at every corner, supply and temperature. A leak of 30 to
+100 nA, which stops once the switches release, keeps them closed while IREF is absent and sets where the
+trip falls. From `make hold` on 2026-12-24 over the three corners and six crossings, each with IREF 22.5,
+25 and 27.5 uA: the hold trips at 1.16 to 3.74% of the IBP fed (the spread, about three to one, is the
+leak's), releases 382 to 724 ns after IBP arrives, and the bank then draws 3.63 to 5.56 uA. Range A is
+reached at every one of those 27 points (doc/records/hold.md, doc/records/hold_release.md).
 
 Rows that are still missed are listed in `signoff/pending`, which CI prints, with the other open items.
-IREF must be within 10% of 25 uA. THD meets its row over that range at tt (`make thd_references`).
 
 ## Tools and set-up
 
@@ -119,8 +143,11 @@ One command then runs the whole filter at tt and prints its table, and one runs 
     make test
 
 `make tt` runs each bench once at tt without mismatch samples, prints a line as each bench starts and
-ends, and labels each row with the netlist it ran on (the extracted biquad). Its run time has not been
-measured yet. `make signoff` runs every configuration whole, as CI does. `.ci/run` installs
+ends, and labels each row with the netlist it ran on (the extracted biquad). It runs only the rows that
+belong to tt (the conditions rows of tt, the power-up and range-A rows at tt, the model rows), prints
+stretch rows as reached or not, and took 12 min 41 s on this machine's 8 cores with nothing else running
+(2026-12-24, after `make`). Two of its rows miss: THD in range A at tt's two worst operating conditions, as
+in the Results. `make signoff` runs every configuration whole, as CI does. `.ci/run` installs
 what it uses, builds from clean, calls `make test` and signs off both configurations.
 
 Runs too long for CI are make targets, each recording its result:

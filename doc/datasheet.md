@@ -57,16 +57,21 @@ each input conveyor keeps a capacitive source from adding a low pole to the conv
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | -40 | 27 | 125 | C |
 | IREF | 22.5 | 25 | 27.5 | uA |
-| VCM | | vdd/2 | | V |
+| VCM | vdd/2 - 50 mV | vdd/2 | vdd/2 + 50 mV | V |
 | VCM source impedance, up to 300 MHz | | | 10 | Ohm |
 | Source resistance at IN | 20 | 50 | | kOhm |
 | Source capacitance at IN | | 0.2 | 0.2 | pF |
-| Load at OUT, to a node near VCM | | 200 | 500 | Ohm |
+| Load at OUT, to a node within 100 mV of VCM | 0 | 200 | 500 | Ohm |
 | Input current at the centre, peak, for THD of -40 dB | | | 10 | uA |
-| Time from power-up to the first change from range A to B | 2 | | | us |
+| Delay of IREF after VDD at power-up, as the power-up rows run it | | 1 | | us |
+| Time from the later of VDD and IREF to the first change from range A to B | 2 | | | us |
 
-The benches run with the typical source (50 kOhm and 0.2 pF) and load (200 Ohm and 0.2 pF). The bounds of
-20 kOhm at IN and 500 Ohm at OUT come from the filter's plan and were not simulated.
+The benches run with the typical source (50 kOhm and 0.2 pF) and load (200 Ohm and 0.2 pF). THD in both
+ranges is also run at the extremes of IREF, the OUT load and its return, and VCM together (IREF 22.5 or
+27.5 uA, a short or 500 Ohm returned 100 mV below or above VCM, VCM 50 mV below or above vdd/2); the two worst
+combinations of each corner are rows of the sign-off run (R1), and range A misses -40 dB at all six (see
+Electrical characteristics). The bound of 20 kOhm at IN comes from the filter's plan and was not simulated.
+Every figure of this datasheet holds only within these conditions.
 
 ## Electrical characteristics
 
@@ -74,47 +79,57 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Centre frequency, range A | corners | 42.3 | 51.9 | 61.3 | MHz | R1 |
-| | -40 to 125 C at tt | 48.8 | | 53.2 | MHz | R6 |
-| | mismatch, 30 samples at ss_cold and at ff_hot | 44.5 | | 67.2 | MHz | R5 |
-| | crossings | 38.8 | | 79.2 | MHz | R4 |
+| Centre frequency, range A | corners | 42.1 | 51.5 | 60.8 | MHz | R1 |
+| | -40 to 125 C at tt | 48.5 | | 52.9 | MHz | R6 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 44.4 | | 67.3 | MHz | R5 |
+| | crossings | 36.3 | | 73.3 | MHz | R4 |
+| | after power-up, IREF 22.5 to 27.5 uA, corners and crossings | 36.2 | | 73.5 | MHz | R10 |
 | Centre frequency, range B | corners | 20.4 | 24.9 | 30.2 | MHz | R1 |
 | | -40 to 125 C at tt | 23.7 | | 25.5 | MHz | R6 |
-| | mismatch, 30 samples at ss_cold and at ff_hot | 21.0 | | 31.6 | MHz | R5 |
-| | crossings | 18.3 | | 37.0 | MHz | R4 |
-| Midband current gain, range A | corners | 16.3 | 16.4 | 16.4 | dB | R1 |
-| | mismatch, 30 samples at tt | 16.1 | | 16.7 | dB | R1 |
-| | crossings | 14.7 | | 17.3 | dB | R4 |
-| Midband current gain, range B | corners | 15.4 | 15.7 | 15.8 | dB | R1 |
-| | mismatch, 30 samples at tt | 15.4 | | 15.9 | dB | R1 |
-| Attenuation at 5 fc, below the peak, range A | corners | 16.6 | 20.8 | 31.7 | dB | R1 |
-| | crossings | 16.7 | | 30.8 | dB | R4 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 21.0 | | 31.7 | MHz | R5 |
+| | crossings | 17.6 | | 35.7 | MHz | R4 |
+| Midband current gain, range A | corners | 16.2 | 16.3 | 16.3 | dB | R1 |
+| | mismatch, 30 samples at tt | 16.0 | | 16.6 | dB | R1 |
+| | crossings | 14.9 | | 17.9 | dB | R4 |
+| Midband current gain, range B | corners | 15.3 | 15.7 | 15.8 | dB | R1 |
+| | mismatch, 30 samples at tt | 15.3 | | 15.9 | dB | R1 |
+| | crossings | 14.9 | | 16.5 | dB | R4 |
+| Attenuation at 5 fc, below the peak, range A | corners | 16.6 | 20.7 | 31.4 | dB | R1 |
+| | crossings | 16.6 | | 34.6 | dB | R4 |
 | Attenuation at 5 fc, below the peak, range B | corners | 16.3 | 17.1 | 20.5 | dB | R1 |
-| | crossings | 16.4 | | 20.0 | dB | R4 |
-| THD, 10 uA peak at fc, range A | corners | | -44.7 | -40.5 | dB | R1 |
-| | mismatch, 30 samples at tt and at ss_cold | | | -38.9 | dB | R1 |
-| | VCM 50 mV low at ss_cold | | | -37.6 | dB | R7 |
-| THD, 10 uA peak at fc, range B | corners | | -52.7 | -46.5 | dB | R1 |
-| | mismatch, 30 samples at tt and at ss_cold | | | -42.9 | dB | R1 |
+| | crossings | 16.3 | | 21.9 | dB | R4 |
+| THD, 10 uA peak at fc, range A | corners | | -44.9 | -40.6 | dB | R1 |
+| | mismatch, 30 samples at tt and at ss_cold (2 of 60 miss -40 dB) | | | -37.2 | dB | R1 |
+| | operating conditions, worst two at each corner (all six miss -40 dB) | | | -35.5 | dB | R1 |
+| | VCM 50 mV below vdd/2 alone, ss_cold | | | -38.1 | dB | R7 |
+| | IREF 22.5 or 27.5 uA alone, tt | | | -41.5 | dB | R7 |
+| THD, 10 uA peak at fc, range B | corners | | -52.8 | -46.6 | dB | R1 |
+| | mismatch, 30 samples at tt and at ss_cold | | | -42.3 | dB | R1 |
+| | operating conditions, the same combinations | | | -40.2 | dB | R1 |
 | Input-referred noise current at fc, range A | corners | 11.8 | 14.2 | 18.5 | pA/rtHz | R1 |
 | | -40 to 125 C at tt | 12.4 | | 16.9 | pA/rtHz | R6 |
-| Input-referred noise current at fc, range B | corners | 10.7 | 12.7 | 16.3 | pA/rtHz | R1 |
+| Input-referred noise current at fc, range B | corners | 10.7 | 12.7 | 16.2 | pA/rtHz | R1 |
+| | -40 to 125 C at tt | 11.2 | | 15.1 | pA/rtHz | R6 |
 | Supply current | tt | | 1.94 | | mA | R1 |
-| | mismatch, 30 samples at tt | 1.88 | | 2.01 | mA | R1 |
-| | mismatch, 30 samples at ss_cold and at ff_hot | 1.78 | | 2.21 | mA | R5 |
-| Phase margin, worst of the four conveyor loops, both ranges | corners | 49.4 | 55.4 | 61.5 | deg | R1 |
-| Gain margin, worst of the four conveyor loops, both ranges | corners | 10.4 | 11.9 | 14.4 | dB | R1 |
+| | mismatch, 30 samples at tt | 1.87 | | 2.00 | mA | R1 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 1.85 | | 2.17 | mA | R5 |
+| Static current of one capacitor bank's hold, released | corners and crossings, IREF 22.5 to 27.5 uA | 3.63 | 4.19 | 5.56 | uA | R10 |
+| Phase margin, worst of the four conveyor loops, both ranges | corners | 49.6 | 55.5 | 61.7 | deg | R1 |
+| Gain margin, worst of the four conveyor loops, both ranges | corners | 10.3 | 11.9 | 14.3 | dB | R1 |
 | Lowest supply with the gain within 0.5 dB of its 1.8 V value | corners | 1.42 | 1.51 | 1.59 | V | R1 |
-| Least V_DS - V_DSsat of the current-carrying devices | ss_cold | 56.9 | | | mV | R1 |
+| Least V_DS - V_DSsat of the conveyors and the bias mirror (50 mV sought; PX of biquad 2's filter conveyor) | ss_cold | 56.9 | | | mV | R1 |
 | | ff_hot | 27.9 | | | mV | R1 |
-| Output excursion at the first change from A to B | corners | 0.4 | 0.8 | 1.6 | uA | R1 |
-| Output excursion at the change from B to A | corners | 3.5 | 4.4 | 7.1 | uA | R1 |
+| Start-up pulse at OUT when IREF arrives 1 us after VDD, peak | corners, IREF 22.5 uA, -40 C at 1.98 V | 181 | 304 | 501 | uA | R1 |
+| Switch gate line before the first change to range B | the same | | | 1e-6 | VDD | R1 |
+| Output excursion at the first change from A to B after power-up | the same | 1.4 | 1.6 | 2.5 | uA | R1 |
+| Output excursion at a change from A to B, tone on | corners | 2.9 | 3.5 | 3.7 | uA | R1 |
+| Output excursion at a change from B to A, tone on | corners | 0.3 | 0.3 | 0.5 | uA | R1 |
 | Overshoot of one biquad for an input step | corners, both ranges | | 0.05 | 0.07 | % | R1 |
-| Midband gain, model against transistors, both ranges | corners | | 0.025 | 0.051 | dB | R1 |
+| Midband gain, model against transistors, both ranges | corners | | 0.011 | 0.052 | dB | R1 |
 | 1 dB compression, input peak at fc | model at tt, both ranges | 40 | | | uA | R3 |
 | IM3, two tones of 5 uA peak 1 MHz either side of fc, range A | model at tt | | -59.0 | | dBc | R3 |
 | IM3, the same, range B | model at tt | | -65.4 | | dBc | R3 |
-| Input IIP3, range A / range B | model at tt | | 149 / 215 | | uA | R3 |
+| Input IIP3, range A / range B | model at tt | | 150 / 215 | | uA | R3 |
 
 ## Runs
 
@@ -125,15 +140,18 @@ C).
 
 | Run | Command | Date | Biquad |
 |---|---|---|---|
-| R1 | `signoff run signoff/wispbq.toml --release` (corners tt, ss_cold, ff_hot, mismatch with 30 fixed-seed samples where a row asks for it, the model bench) | 2026-12-24 | extracted |
-| R2 | `signoff run signoff/biquad.toml` (DRC, LVS, one biquad's fc_a) | 2026-12-24 | extracted |
+| R1 | `signoff run signoff/wispbq.toml` (corners tt, ss_cold, ff_hot, mismatch with 30 fixed-seed samples where a row asks for it, the operating conditions rows, the power-up rows, the model bench); it ends SIGNOFF OPEN | 2026-12-24 | extracted |
+| R2 | `signoff run signoff/biquad.toml` (DRC, LVS, one biquad's fc_a, biquad.area_um2); it ends SIGNOFF PASS | 2026-12-24 | extracted |
 | R3 | `make sweeps` (long sweeps of the model at tt) | 2026-12-24 | model conveyors in the extracted biquad |
-| R4 | `make crossings` (six crossings of process, temperature, supply and passives) | 2026-12-24 | schematic |
+| R4 | `make crossings` (six crossings of process, temperature, supply and passives, and ss_cold) | 2026-12-24 | extracted |
 | R5 | `make mismatch_corners` (30 samples at ss_cold and ff_hot) | 2026-12-24 | schematic |
 | R6 | `make temperature` (tt, 1.8 V, typical passives, -40 to 125 C) | 2026-12-24 | extracted |
-| R7 | `make thd_references` (VCM 50 mV off, IREF 10% off) | 2026-12-24 | extracted |
+| R7 | `make thd_references` (VCM 50 mV off at ss_cold, IREF 10% off at tt) | 2026-12-24 | extracted |
 | R8 | `make vcm_sweep` (VCM source impedance 0 to 20 Ohm) | 2026-12-24 | schematic |
 | R9 | `make datasheet_plots` (the typical curves) | 2026-12-24 | extracted |
+| R10 | `make hold` (the capacitor bank's hold alone, and the filter's fc, at the three corners and six crossings, IREF 22.5, 25 and 27.5 uA) | 2026-12-24 | capacitor bank schematic; filter extracted |
+
+Every run above was made after the last circuit change, the capacitor bank's hold.
 
 ## Typical characteristics
 
@@ -174,8 +192,9 @@ A DC input current moves the idle current of the input conveyor and was not char
 
 ### OUT
 OUT is the Z port of the last filter conveyor, a cascoded class-A output that idles at about zero current.
-It must be returned to a node near VCM through at most 500 Ohm. Every bench returns it through 200 Ohm and
-0.2 pF to a mid-rail node of its own. The output swing is limited by the class-A idle current of that
+It must be returned to a node within 100 mV of VCM through at most 500 Ohm. The benches return it through
+200 Ohm and 0.2 pF to a mid-rail node of their own, and the operating conditions rows through 500 Ohm or a
+short returned 100 mV below or above VCM (R1). The output swing is limited by the class-A idle current of that
 conveyor (about 140 uA at its X port at tt, from the model fit), and THD at the rated 10 uA peak input is
 set by that swing.
 
@@ -183,14 +202,37 @@ set by that swing.
 VCM is the mid-rail reference for every conveyor's Y port and the return of both R1 resistors. The signal
 currents of R1 flow into it, so its source impedance adds a shared impedance between the two biquads. Two
 10 pF capacitors at the R1 returns inside the IP decouple it. With a 10 Ohm source, fc_a is 3.3% higher at tt
-than with an ideal one, and 5.4% to 8.7% higher with 20 Ohm (R8). VCM 50 mV below vdd/2 at ss_cold gives THD
-of -37.6 dB, which misses the -40 dB limit, and 50 mV above gives -50.5 dB (R7).
+than with an ideal one, and 5.4% to 8.7% higher with 20 Ohm (R8). With VCM 50 mV off vdd/2, together with
+IREF 22.5 uA and a 500 Ohm load returned 100 mV above VCM, THD in range A is -35.5 to -38.8 dB, which misses
+the -40 dB limit (R1). VCM 50 mV below vdd/2 alone gives -38.1 dB at ss_cold, and 50 mV above
+-48.9 dB (R7).
 
 ### RANGE
 RANGE is a static 1.8 V CMOS pin. Two inverters inside the capacitor bank make the gate drives of the
 switches of C1B and C2B. In range A the switched bottom plates are held at VSS by weak keepers, so the first
-change to range B throws only a few uA at OUT once 2 us have passed since power-up. After a change of range
-the output is back within 0.5 dB of its final gain in about 30 ns.
+change to range B throws only a few uA at OUT once 2 us have passed since power-up (1.4 to 2.5 uA over the
+corners, IREF 22.5 uA and -40 C at 1.98 V, R1). A change from A to B throws 2.9 to 3.7 uA at OUT and one from
+B to A 0.3 to 0.5 uA, and the output is back within 0.5 dB of its final gain 38 to 66 ns after the edge (R1).
+
+### Power-up
+The capacitor bank of each biquad holds both range switches closed, with the switched plates at VSS, until
+IBP1 of its biquad carries bias, whatever RANGE is. A half copy of the IBP diode charges a 25 by 25 um MIM
+capacitor against a nfet mirror that sinks a quarter copy, so the hold node charges with a fixed fraction of
+the bias. A leak of 30 to 100 nA keeps the switches closed while IREF is absent and stops once they release.
+Over the three corners and six crossings, each with IREF 22.5, 25 and 27.5 uA (R10):
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Trip, IBP at which the hold releases, in percent of the IBP fed | 1.16 | 3.74 | % |
+| Release after IBP arrives | 382 | 724 | ns |
+| Static current of one capacitor bank, released | 3.63 | 5.56 | uA |
+| fc_a after release, at the 27 points | 36.2 | 73.5 | MHz |
+
+The spread of the trip, about three to one, is set by the leak. Range A is reached at every one of those
+points; a hold left closed would give fc_a equal to fc_b. With IREF arriving 1 us after VDD, the switch gate
+lines stay below 1e-6 VDD before the first change to range B at every corner, at IREF 22.5 uA, and at -40 C
+and 1.98 V (R1). IREF arriving draws a start-up pulse at OUT of 181 to 501 uA peak (304 uA at tt), which the
+load must accept. The first change of range allowed, 2 us later, throws only 1.4 to 2.5 uA (R1).
 
 ### IREF
 IREF is sunk by the bias mirror's diode and must be within 10% of 25 uA. The mirror gives 8 uA to the IBX
@@ -198,7 +240,7 @@ pins of biquad 1 and 13 uA to those of biquad 2, which set X idle currents of 80
 
 ## Layout
 
-One biquad is drawn (182 by 227 um, 45 490 um2). Its conveyor mirrors are common-centroid rows (the 4:9
+One biquad is drawn (203 by 249 um, 50,669 um2, R2). Its conveyor mirrors are common-centroid rows (the 4:9
 PX and PZ units with dummies at the ends), the input pair and its load are ABBA, and the capacitors of each
 node sit side by side. The biquad is DRC clean in the kit's KLayout deck and in Magic's full rules and its
 LVS matches the schematic (R2, SIGNOFF PASS).
@@ -220,16 +262,16 @@ holds the largest midband gain error of both ranges to 0.5 dB.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Run |
 |---|---|---|---|---|---|
-| Midband gain error, largest of both ranges | 0.025 | 0.029 | 0.051 | dB | R1 |
-| Midband gain, range A, model / transistors | 16.41 / 16.39 | 16.29 / 16.26 | 16.36 / 16.31 | dB | R1 |
-| Midband gain, range B, model / transistors | 15.70 / 15.68 | 15.84 / 15.82 | 15.38 / 15.35 | dB | R1 |
-| fc, range A, model / transistors | 52.2 / 51.9 | 42.5 / 42.3 | 61.6 / 61.3 | MHz | R1 |
-| fc, range B, model / transistors | 25.0 / 24.9 | 20.5 / 20.4 | 30.4 / 30.2 | MHz | R1 |
-| Noise at fc, range A, model / transistors | 14.4 / 14.2 | 11.9 / 11.8 | 19.0 / 18.5 | pA/rtHz | R1 |
-| Noise at fc, range B, model / transistors | 12.8 / 12.7 | 10.8 / 10.7 | 16.5 / 16.3 | pA/rtHz | R1 |
+| Midband gain error, largest of both ranges | 0.011 | 0.011 | 0.052 | dB | R1 |
+| Midband gain, range A, model / transistors | 16.32 / 16.31 | 16.21 / 16.20 | 16.27 / 16.21 | dB | R1 |
+| Midband gain, range B, model / transistors | 15.68 / 15.68 | 15.82 / 15.81 | 15.36 / 15.35 | dB | R1 |
+| fc, range A, model / transistors | 51.9 / 51.5 | 42.3 / 42.1 | 61.3 / 60.8 | MHz | R1 |
+| fc, range B, model / transistors | 25.0 / 24.9 | 20.5 / 20.4 | 30.3 / 30.2 | MHz | R1 |
+| Noise at fc, range A, model / transistors | 14.4 / 14.2 | 11.9 / 11.8 | 19.1 / 18.5 | pA/rtHz | R1 |
+| Noise at fc, range B, model / transistors | 12.8 / 12.7 | 10.8 / 10.7 | 16.5 / 16.2 | pA/rtHz | R1 |
 
-The model's THD is pessimistic. At 10 uA peak at tt it gives -41.0 dB in range A and -46.4 dB in range B,
-against -44.7 and -52.7 dB on the transistors (R3). Its linearity records therefore overstate the
+The model's THD is pessimistic. At 10 uA peak at tt it gives -41.1 dB in range A and -46.4 dB in range B,
+against -44.9 and -52.8 dB on the transistors (R3). Its linearity records therefore overstate the
 distortion, by 4 to 6 dB at 10 uA. Its X
 port loaded by a capacitance alone is unstable, as the transistor conveyor is with only its source on X.
 
@@ -238,16 +280,22 @@ port loaded by a capacitance alone is unstable, as the transistor conveyor is wi
 These are the items still open, each with its reason. They are listed in the project's pending list,
 which CI prints, and the design failures notes hold the attempts.
 
-- THD with mismatch. One of 60 samples misses -40 dB (sample 23 at ss_cold, -38.9 dB, R1). Node A of
-  biquad 2 sits up to 45 mV off VCM in that sample. Four attempts are recorded.
-- Device margin at ff_hot (a row of the project). PX of the conveyors of biquad 2 has 27.9 mV above
-  V_DSsat against 50 mV (R1). The margins of PX and its cascode add to about 101 mV at ff_hot, and both reach
+- THD with mismatch. Two of 60 samples miss -40 dB in range A (samples 7 and 6 at ss_cold, -37.2 and
+  -38.5 dB, R1); the next is -40.2 dB. In the worst sample of an earlier run, node A of biquad 2 sat 45 mV
+  off VCM and the last filter conveyor's tail left saturation on A's negative peak; samples 7 and 6 of R1
+  were not examined. Four attempts are recorded.
+- THD over the operating conditions. In range A the worst two combinations of each corner miss -40 dB
+  (-38.2 dB at tt, -35.5 dB at ss_cold, -36.0 dB at ff_hot, R1), all with IREF 22.5 uA and the load returned
+  100 mV above VCM. Range B meets -40 dB there. A new conveyor is the planned fix.
+- Device margin at ff_hot (a row of the project). PX of the filter conveyor of biquad 2 has 27.9 mV above
+  V_DSsat against 50 mV (R1). At ff_hot the margins of PX and its cascode add to about 101 mV, and both reach
   50 mV only where THD at ff_hot misses its limit.
-- Crossings. fc_a leaves 38 to 68 MHz (up to 79.2 MHz) and fc_b leaves 19 to 34 MHz (up to 37.0 MHz) at
-  -40 C with low R and C (R4). The same filter with ideal conveyors leaves the window there too, so the
-  passives set it. A trim of R1 and R2 would be needed to hold fc over the full crossings.
-- fc against ideal conveyors. Within 5% at the three corners and four of the six crossings, +7.9% at
-  ss_cold_1v62_rclow and -5.7% at ff_hot_1v98_rchigh (R4).
+- Crossings. fc_a leaves 38 to 68 MHz (up to 73.3 MHz) and fc_b leaves 19 to 34 MHz (up to 35.7 MHz) at
+  -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (36.3 and
+  17.6 MHz, R4). The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
+  passives set it there. A trim of R1 and R2 would be needed to hold fc over the full crossings.
+- fc against ideal conveyors. Within 5% at ss_cold and three of the six crossings, but fc_a is -6.4% at
+  ff_cold_1v98_rclow, -9.6% at ff_hot_1v62_rclow and -8.7% at ff_hot_1v98_rchigh (R4).
 - VCM source impedance. fc_a moves 3.3% at tt and 4.3% at ff_hot between an ideal VCM and a 10 Ohm one (R8).
-- VCM low. THD is -37.6 dB with VCM 50 mV below mid-rail at ss_cold (R7).
 - Model THD, 4 to 6 dB pessimistic (R3).
+- THD goal of -43 dB at every corner, not reached (-40.6 dB at ff_hot, R1).
