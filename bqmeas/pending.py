@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .records import table_cells
 from .table import MeasureError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -151,10 +152,10 @@ def read_sim(folder):
     except OSError as error:
         raise MeasureError(f"{folder}/spec/table.md: cannot be read ({error.strerror})") from None
 
-    header = [cell.strip() for cell in table[0].strip("|").split("|")] if table else []
+    header = table_cells(table[0]) if table else []
     if header[:8] != ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]:
         raise MeasureError(f"{folder}/spec/table.md: not a signoff sim table")
-    lines = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in table[2:] if line.strip()]
+    lines = [table_cells(line) for line in table[2:] if line.strip()]
     if len(lines) != len(rows):
         raise MeasureError(f"{folder}: {len(lines)} rows in table.md against {len(rows)} in values.csv")
 

@@ -225,6 +225,11 @@ def netlist_source(path):
     return [cell.strip() for cell in found[0]["cells"].split(",")]
 
 
+def table_cells(line):
+    """The cells of one line of a markdown table, stripped."""
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
 def run_rows(folder):
     """Rows of one signoff sim run: the lines of spec/table.md, each with the row name from values.csv.
 
@@ -239,7 +244,7 @@ def run_rows(folder):
         raise MeasureError(f"{error.filename}: cannot be read ({error.strerror})") from None
     if len(lines) < 3 or not lines[1].startswith("|---"):
         raise MeasureError(f"{table_path}: no table with rows")
-    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+    header = table_cells(lines[0])
 
     # one group of values for each row and place
     groups = []
@@ -260,7 +265,7 @@ def run_rows(folder):
 
     rows = []
     for line, ((name, where), numbers) in zip(lines[2:], groups):
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = table_cells(line)
         if len(cells) != len(header):
             raise MeasureError(f"{table_path}: a row does not parse ({line})")
         entry = dict(zip(header, cells))
