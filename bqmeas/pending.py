@@ -1,12 +1,10 @@
-import csv
 import fnmatch
 import json
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .records import table_cells
+from .records import numbers_of, read_values, run_rows
 from .table import MeasureError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -76,30 +74,12 @@ def read_pending(path, config):
 
 
 # SIGNOFF RUN
-def read_values(path):
-    """Entries of a spec/values.csv by row name, in the order written."""
-    rows = {}
-    try:
-        with open(path, newline="") as file:
-            reader = csv.DictReader(file)
-            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-                raise MeasureError(f"{path}: no row, where, value and unit columns")
-            for entry in reader:
-                rows.setdefault(entry["row"], []).append(entry)
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
-    return rows
-
-
 def to_values(entries, least, most):
     """Values of one row, or the reason it has none."""
-    try:
-        values = [Value(float(entry["value"]), entry["unit"], entry["where"], least, most) for entry in entries]
-    except (TypeError, ValueError):
-        return "a value that is not a number in values.csv"
-    if any(not math.isfinite(value.value) for value in values):
-        return "a value that is not finite in values.csv"
-    return values
+    numbers = numbers_of(entries)
+    if numbers is None:
+        return "a value that is not a finite number in values.csv"
+    return [Value(number, entry["unit"], entry["where"], least, most) for number, entry in zip(numbers, entries)]
 
 
 def read_report(path, config):
@@ -140,34 +120,11 @@ def read_report(path, config):
 
 # SIGNOFF SIM FOLDERS
 def read_sim(folder):
-    """Every value of each row in the spec/values.csv of a signoff sim --out folder, with its limits.
-
-    The limits come from spec/table.md, whose rows carry the row's description, not its name. They are
-    taken in the order of values.csv, and each is checked against its least and greatest value.
-    """
-    folder = Path(folder)
-    rows = read_values(folder / "spec" / "values.csv")
-    try:
-        table = (folder / "spec" / "table.md").read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{folder}/spec/table.md: cannot be read ({error.strerror})") from None
-
-    header = table_cells(table[0]) if table else []
-    if header[:8] != ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]:
-        raise MeasureError(f"{folder}/spec/table.md: not a signoff sim table")
-    lines = [table_cells(line) for line in table[2:] if line.strip()]
-    if len(lines) != len(rows):
-        raise MeasureError(f"{folder}: {len(lines)} rows in table.md against {len(rows)} in values.csv")
-
+    """Every value of each row in the spec/values.csv of a signoff sim --out folder, with its limits from the
+    row's line in spec/table.md, which carries the row's description, not its name."""
     figures = {}
-    for (name, entries), cells in zip(rows.items(), lines):
-        source = f"{folder}/spec/table.md, row {name}"
-        values = to_values(entries, *limits(cells[1], source))
-        if not isinstance(values, str):
-            numbers = [value.value for value in values]
-            if cells[3] != values[0].unit or not (close(cells[5], min(numbers)) and close(cells[6], max(numbers))):
-                raise MeasureError(f"{source}: table.md and values.csv disagree ({' | '.join(cells)})")
-        figures[name] = values
+    for name, cells, entries in run_rows(folder)[1]:
+        figures[name] = to_values(entries, *limits(cells[1], f"{folder}/spec/table.md, row {name}"))
     return figures
 
 

@@ -230,55 +230,74 @@ def table_cells(line):
     return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
-def run_rows(folder):
-    """Rows of one signoff sim run: the lines of spec/table.md, each with the row name from values.csv.
+SIM_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-    values.csv has a line for each value, and table.md one for each row and place, in the same order. The
-    place and the worst, least and greatest values are compared on every line, so that a name is never
-    put on another row's line."""
+
+def read_values(path):
+    """Entries of a spec/values.csv by row name, in the order written."""
+    rows = {}
+    try:
+        with open(path, newline="") as file:
+            reader = csv.DictReader(file)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise MeasureError(f"{path}: no row, where, value and unit columns")
+            for entry in reader:
+                rows.setdefault(entry["row"], []).append(entry)
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    return rows
+
+
+def numbers_of(entries):
+    """The values of one row's entries as numbers, or None where one is not a finite number."""
+    try:
+        numbers = [float(entry["value"]) for entry in entries]
+    except (TypeError, ValueError):
+        return None
+    return numbers if all(math.isfinite(number) for number in numbers) else None
+
+
+def run_rows(folder):
+    """Rows of one signoff sim run: (name, cells of its spec/table.md line, its entries in values.csv).
+
+    values.csv has a line for each value, and table.md one for each row, in the order of the rows' first
+    values. Where a row's values are numbers, the line's unit, least and greatest value are compared with
+    them, and its worst value with one of them at the place it names, so that a name is never put on
+    another row's line. Returns the table's two header lines and the rows."""
     table_path, values_path = Path(folder) / "spec" / "table.md", Path(folder) / "spec" / "values.csv"
     try:
         lines = [line for line in table_path.read_text().splitlines() if line.strip()]
-        values = list(csv.DictReader(values_path.read_text().splitlines()))
     except OSError as error:
-        raise MeasureError(f"{error.filename}: cannot be read ({error.strerror})") from None
-    if len(lines) < 3 or not lines[1].startswith("|---"):
-        raise MeasureError(f"{table_path}: no table with rows")
+        raise MeasureError(f"{table_path}: cannot be read ({error.strerror})") from None
+    if len(lines) < 3 or not lines[1].startswith("|---") or table_cells(lines[0])[:8] != SIM_COLUMNS:
+        raise MeasureError(f"{table_path}: no table with rows of a signoff sim run")
     header = table_cells(lines[0])
+    values = read_values(values_path)
+    for name, entries in values.items():
+        if not name or not all(entry["where"] for entry in entries):
+            raise MeasureError(f"{values_path}: a line without a row or place ({entries[0]})")
+    if len(lines) - 2 != len(values):
+        raise MeasureError(f"{table_path} has {len(lines) - 2} rows and {values_path} {len(values)}")
 
-    # one group of values for each row and place
-    groups = []
-    for value in values:
-        key = (value.get("row"), value.get("where"))
-        if not all(key):
-            raise MeasureError(f"{values_path}: a line without a row or place ({value})")
-        try:
-            number = float(value.get("value"))
-        except (TypeError, ValueError):
-            raise MeasureError(f"{values_path}: row {key[0]} has the value '{value.get('value')}'") from None
-        if groups and groups[-1][0] == key:
-            groups[-1][1].append(number)
-        else:
-            groups.append((key, [number]))
-    if len(lines) - 2 != len(groups):
-        raise MeasureError(f"{table_path} has {len(lines) - 2} rows and {values_path} {len(groups)}")
-
+    close = lambda shown, value: math.isclose(float(shown), value, rel_tol=1e-4, abs_tol=1e-9)
     rows = []
-    for line, ((name, where), numbers) in zip(lines[2:], groups):
+    for line, (name, entries) in zip(lines[2:], values.items()):
         cells = table_cells(line)
         if len(cells) != len(header):
             raise MeasureError(f"{table_path}: a row does not parse ({line})")
         entry = dict(zip(header, cells))
-        try:
-            printed = [float(entry[column]) for column in ("Worst", "Least", "Greatest")]
-        except (KeyError, ValueError):
-            printed = None
-        close = lambda shown, value: math.isclose(shown, value, rel_tol=1e-4, abs_tol=1e-9)
-        if (printed is None or entry.get("Where") != where or not any(close(printed[0], value) for value in numbers)
-                or not close(printed[1], min(numbers)) or not close(printed[2], max(numbers))):
-            raise MeasureError(f"{table_path}: the line '{line}' does not match row {name} at {where} "
-                               f"in {values_path}")
-        rows.append((name, cells))
+        numbers = numbers_of(entries)
+        if numbers is not None:
+            at_place = [number for number, value in zip(numbers, entries) if value["where"] == entry["Where"]]
+            try:
+                agree = (entry["Unit"] == entries[0]["unit"] and any(close(entry["Worst"], n) for n in at_place)
+                         and close(entry["Least"], min(numbers)) and close(entry["Greatest"], max(numbers)))
+            except ValueError:
+                agree = False
+            if not agree:
+                raise MeasureError(f"{table_path} and values.csv disagree: the line '{line}' does not match row "
+                                   f"{name} at {entry['Where']} in {values_path}")
+        rows.append((name, cells, entries))
     return lines[:2], rows
 
 
@@ -295,7 +314,9 @@ def joined_table(runs, drawn, wanted):
             header = top
         elif top != header:
             raise MeasureError(f"{folder}: its table's columns differ from the first table's")
-        for name, cells in rows:
+        for name, cells, entries in rows:
+            if numbers_of(entries) is None:
+                raise MeasureError(f"{folder}: row {name} has a value that is not a finite number")
             if name not in wanted:
                 continue
             match = STATUS.fullmatch(cells[-1])

@@ -31,7 +31,7 @@ def sim_folder(folder, row, limit, values):
         "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},MHz,schematic\n" for where, value in values))
     (folder / "spec" / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-        f"| Some row | {limit} | 0 | MHz | tt | {min(numbers):.5g} | {max(numbers):.5g} | met |\n")
+        f"| Some row | {limit} | {values[0][1]} | MHz | {values[0][0]} | {min(numbers):.5g} | {max(numbers):.5g} | met |\n")
     return folder
 
 

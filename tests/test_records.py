@@ -284,6 +284,7 @@ def test_join_fails_on_a_missing_row(config):
     ("short row", "does not parse"),
     ("other value", "does not match"),
     ("extra value", "rows and"),
+    ("value at another place", "does not match row idd at tt"),
     ("unknown status", "has the status"),
 ])
 def test_join_fails_on_a_bad_table(config, garble, message):
@@ -301,6 +302,8 @@ def test_join_fails_on_a_bad_table(config, garble, message):
     elif garble == "other value":
         values.write_text(values.read_text().replace("1.9", "1.8"))
     elif garble == "extra value":
+        values.write_text(values.read_text() + "noise,tt,1.7,mA,schematic\n")
+    elif garble == "value at another place":
         values.write_text(values.read_text() + "idd,ss_cold,1.7,mA,schematic\n")
     else:
         table.write_text(table.read_text().replace("met on the schematic", "timed out"))
