@@ -394,3 +394,151 @@ with 44 of 52 rows met and the other eight listed in the pending list. Runs name
        ``make tt`` ran its 10 benches at tt in 12 min 41 s, printing stretch rows as reached and the
        model and power-up rows; two rows miss there, the conditions rows of range A at tt (-38.2 and
        -38.8 dB), which are in the pending list.
+
+Conveyor candidates and the reading of the kept one
+---------------------------------------------------
+
+The conveyor findings of the last review (N5, N8, N9) were taken into a second round of candidates, judged
+side by side on the schematic biquad with the drawing's estimated wire loads (design failures notes,
+Conveyor candidates, second round; runs of 2026-12-25). Before the kept direction is drawn, its netlist,
+the requirements and the plan were read once more by a reader who had not designed it, with DC operating
+points at the three corners, 30 mismatch samples at tt and ss_cold, and the power-up transient at ss_cold
+on the same schematic. Rows P1 to P17 are that reading. None of this is drawn or extracted, no circuit of
+the product changed, and every row below is open for the conveyor's build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - N5
+     - thd_a at ff_hot and over the stated operating conditions needs push-pull X and Z drive and a
+       matched shift on both pair gates.
+     - high
+     - Three candidates: AC-coupled push-pull sinks with a resistor gate shift (C1), DC-coupled class AB
+       (C2), push-pull with the pair's body on vt (C3).
+     - Schematic with wire loads: C1 and C3 meet all 32 condition points at ss_cold and ff_hot (worst
+       -40.4 and -44.8 dB at ff_hot), C2 misses 14. C1 is kept; C3's input stage is judged again with
+       C1's output stage.
+   * - N8
+     - Push-pull raised fc 10 to 14% above ideal conveyors.
+     - high
+     - C1 drives the sinks with 0.47 of g's swing, widens the load M3/M4 to 16 um and drops CC.
+     - fc_a +5.95% at tt and -0.44% at ff_hot against ideal conveyors (today's conveyor on the same
+       schematic +5.45% and +0.38%). C2 and C3 read +12 to +20%. Still 1 point over 5% at tt, and the
+       wider load costs the gm ratio (P2).
+   * - N9
+     - Node A's offset from the Z:X idle mismatch sets the mismatch tail of THD.
+     - high
+     - Not mended at its source in any candidate.
+     - C1 meets 30 of 30 samples at ss_cold (worst -46.5 dB) through the tail room of its gate shift, but
+       node A's spread grows (P5).
+   * - P1
+     - device_margin at ss_cold: 33.7 mV, PX of biquad 2's filter conveyor (today 39.3 mV on the same
+       schematic); over 30 mismatch samples that device falls to 1.2 mV (today 25.0 mV).
+     - high
+     - PX's room at ss_cold with margin for mismatch; the worst device printed over the samples too.
+     - Open.
+   * - P2
+     - The wider load halves the gm ratio of the technique: gm(M1)/gm(M3) 1.44 to 1.73 over the corners,
+       against 2.9 to 3.1 today. The wider load is also what gives M2 its drain room.
+     - high
+     - A ratio of 3 or more with M2's room found another way, or the change taken through the plan with
+       a new noise budget; the ratio printed per conveyor and corner.
+     - Open.
+   * - P3
+     - noise_a 15.15 and noise_b 14.23 pA/rtHz at tt (today 14.08 and 12.63 on the same schematic).
+     - high
+     - A noise list by contributor in both ranges, noise_a at most 15 with margin on the extraction.
+     - Open.
+   * - P4
+     - loop_pm 52.2 deg at ss_cold, 2 deg below today's conveyor on the same schematic, which puts the
+       extraction near 47.5 deg. Without CC the pole sits on the couplings and the MOS capacitors, which
+       leave inversion when the sink gates are kicked at power-up.
+     - high
+     - At least 49.4 deg on the extraction; ringing at OUT and X printed in power-up and overload.
+     - Open.
+   * - P5
+     - Node A's offset grows with the smaller sink units (1.2 um2 against 12 um2): spread of biquad 2's
+       node A 25.5 mV at ss_cold (today 17.9 mV), DC current at OUT 9.9 uA (today 4.4 uA).
+     - high
+     - Sink rows of more area laid common-centroid, or a slow loop that sets the Z sink's idle; A's offset
+       and OUT's DC printed over every sample.
+     - Open.
+   * - P6
+     - The holds' time constant is about 2 us at ss_cold (0.85 us at tt). At the first range change the
+       rule allows, the sink gates are 20 to 26 mV off and OUT carries -12.1 uA of drifting DC. The
+       start-up pulse is 534 uA at ss_cold. The power-up bench does not run on the schematic biquad.
+     - high
+     - Holds that settle before the first allowed range change at ss_cold with X and Z tracking, or the
+       settling stated; a power-up bench that runs on the schematic.
+     - Open.
+   * - P7
+     - Overload recovery now follows the holds' time constant, not 131 ns. Not run.
+     - medium
+     - Recovery of THD and OUT's DC after 100 uA for 1 us at every corner.
+     - Open.
+   * - P8
+     - The sink gates, held by about 2 MOhm, may pick up the bank's switch gate lines (2 fF moves them by
+       5 to 9 mV); an estimate.
+     - medium
+     - Keep or shield the sink gates and holds away from ``on`` and RANGE; list their coupling.
+     - Open.
+   * - P9
+     - The wire loads leave out the bypass capacitors' bottom plates on X and on node A, the holds'
+       distributed capacitance and coupling to VDD, and the couplings' plates that set the 9/4 share.
+     - medium
+     - Bottom plates on the shifted gate nodes, loads re-estimated from a floorplan, PSRR printed.
+     - Open.
+   * - P10
+     - fc_a +5.95% against ideal conveyors at tt; ss_cold and the crossings not run.
+     - medium
+     - Within 5% at every corner and crossing, or listed.
+     - Open.
+   * - P11
+     - Not run for the candidate: THD, conditions and mismatch at tt, headroom, idd_mismatch (up to
+       2.123 mA over 30 DC samples at tt), model, function, step, range change, power-up, crossings and
+       every extracted figure. The ff_hot conditions meet by 0.37 dB.
+     - medium
+     - Every row on the extracted biquad before the candidate is kept.
+     - Open.
+   * - P12
+     - The model's class-A cut-off uses the sinks' DC idle, while the candidate is push-pull at fc; its
+       white X noise cannot follow the holds' noise in both ranges.
+     - medium
+     - A limit fitted from a tone at fc, noise per range, the refit compared on THD at tt.
+     - Open.
+   * - P13
+     - The compensation fault patch removes CC, which the candidate no longer has; the mirror fault's
+       layout context changes.
+     - medium
+     - Patches regenerated, the compensation fault defined on the coupling network and shown to fail
+       loop_pm.
+     - Open.
+   * - P14
+     - The pair's body on vt forward-biases its source junction by a few hundred mV, and the vertical NPN
+       of an isolated p-well is not in the models.
+     - medium
+     - V_BS bounded with margin at ff_hot, junction current printed, deep n-well rules in the DRC run.
+     - Open.
+   * - P15
+     - The shift's 0.48 uA sources fall under the margins bench's 0.5 uA floor at tt.
+     - low
+     - Name them in the margins bench or lower its floor for them.
+     - Open.
+   * - P16
+     - Hold leakage at 125 C is negligible in the models (sink gates 31 to 44 uV below vn at ff_hot), but
+       silicon leakage is not calibrated.
+     - low
+     - Sink gate minus vn printed at ff_hot.
+     - Open.
+   * - P17
+     - Area: about 1,570 um2 of MIM and two 230 um resistors a conveyor, 8 to 12% of the biquad; the
+       resistor row draws resistors straight, so they must be folded.
+     - low
+     - A floorplan estimate before drawing.
+     - Open.

@@ -322,3 +322,98 @@ Conveyor candidates for THD over the operating conditions (open)
      netlist was written, but its figures were not reported before the work stopped, so it was not judged.
 
    Neither candidate was drawn or run on the extraction. The conveyor stays as drawn.
+
+Conveyor candidates, second round (open)
+   Three candidates were judged side by side on the schematic biquad with the drawing's estimated wire
+   loads added as capacitors (50 fF on g, 100 fF on vpc and vn, 35 fF on X, and 10 to 50 fF on each new
+   node). Every figure below is from ``signoff sim signoff/wispbq.toml BENCH --corner C --samples 0
+   --schematic`` on that biquad (runs of 2026-12-25, one folder a run), fc against ideal conveyors from
+   the ``ideal`` bench of the crossings configuration, and the 16 conditions from the thd bench with
+   ``--at iref_dc=22.5u,27.5u --at rload=1m,500 --at vret=-0.1,0.1 --at vcm_shift=-0.05,0.05``. The
+   same schematic with today's conveyor reads loop_pm 54.2 deg and loop_gm 12.7 dB at ss_cold, 4.6 deg
+   and 2.4 dB above the extracted biquad, and fc_a 5.5% above ideal conveyors at tt where the extraction
+   reads 4.3% below, so only differences between candidates are read from it.
+
+   - C1, push-pull with AC-coupled sinks and a resistor gate shift. NX and NZ become L = 0.5 um units,
+     their gates driven from g through MIM capacitors (0.20 and 0.45 pF) against MOS capacitors to VSS,
+     so they see about 0.47 of g's swing. Chains of six VDD-gated 8 um nfets (about 1 MOhm) hold their
+     DC at vn, with a time constant of about 0.85 us at tt. Both pair gates sit 107 mV above Y and XS,
+     each fed 0.48 uA through 230 um of res_high_po_0p35 bypassed by 1.3 pF and returned by an nfet on
+     vt. The load M3/M4 went from 3 to 16 um and CC was removed, because a coupling ratio of 0.75 and the
+     coupling's load on g raised fc by 10 to 14% (design review N8), and the wider load took 2 points
+     back at tt and 4.5 at ff_hot.
+   - C2, DC-coupled class AB. The sink gates follow g through a current-mode replica (a half PX unit
+     copies the PX current, and the sinks carry a fixed current less that copy), which holds the idle of
+     the last filter conveyor at 130 to 134 uA over the three corners and 1.62 to 1.98 V. A floating
+     class-AB pair could not work, because the voltage between g and the sink gates runs from -0.11 V
+     at ss_cold to +0.67 V at ff_hot. Without a 0.1 pF capacitor from g to the sink gates the loop had
+     32 to 34 deg of phase margin.
+   - C3, push-pull with the pair's body on vt. The output stage is that of the design review (0.75 of
+     g's swing, subthreshold pfet holds of 7 to 90 MOhm, CC 7.3 um). The pair sits in an isolated p-well
+     whose body goes to the tail gate vt, which lowers its V_GS from 0.684 to 0.584 V at ss_cold and
+     raises cs by 100 mV with no resistor and no added noise. A 10 by 20 um MOS capacitor on vt is
+     needed, since without it thd_a at ff_hot fell to -40.0 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Today
+        - C1
+        - C2
+        - C3
+      * - thd_a at ss_cold / ff_hot, dB
+        - -44.9 / -39.9
+        - -52.5 / -44.5
+        - -46.6 / -42.2
+        - -54.3 / -52.5
+      * - worst thd_a of 16 conditions, ss_cold / ff_hot, dB
+        - -35.7 / -35.4
+        - -43.3 / -40.4
+        - -37.4 / -37.0
+        - -47.5 / -44.8
+      * - conditions over -40 dB, of 32
+        - 18
+        - 0
+        - 14
+        - 0
+      * - thd_a with 30 mismatch samples at ss_cold, worst, dB
+        - not run
+        - -46.5
+        - -33.2 (6 miss)
+        - -50.1
+      * - loop_pm, deg / loop_gm, dB at ss_cold
+        - 54.2 / 12.7
+        - 52.2 / 12.8
+        - 49.5 / 11.7
+        - 50.9 / 12.0
+      * - fc_a against ideal conveyors, tt / ff_hot
+        - +5.5% / +0.4%
+        - +6.0% / -0.4%
+        - +18.4% / +19.9%
+        - +13.0% / +12.0%
+      * - noise_a / noise_b at tt, pA/rtHz
+        - 14.1 / 12.6
+        - 15.2 / 14.2
+        - 15.3 / 13.0
+        - 13.9 / 12.4
+      * - idd at tt, mA
+        - 2.03
+        - 2.01
+        - 2.14
+        - 1.95
+      * - device_margin at ss_cold / ff_hot, mV
+        - 39.3 / 38.4
+        - 33.7 / 62.6
+        - 22.1 / 29.1
+        - 34.8 / 53.0
+
+   C2 is not kept: no CC setting held fc (CC of 11 um gave +24.5% at tt), and the gate shift it still
+   needs was not built. C3 is not kept as it stands: fc_a reaches 74.8 MHz and gain_a 20.6 dB at ff_hot,
+   both over their limits, and its holds take 10 to 30 us to settle at ss_cold, far longer than the 2 us
+   before the first range change. Its input stage has no resistor and no noise, so it is judged again with
+   C1's output stage. C1 is the kept direction. It still misses noise_a at tt by 0.15 pA/rtHz, fc against
+   ideal conveyors at tt by 1 point, and device_margin at ss_cold (PX of the last filter conveyor), and
+   its resistors and bypass capacitors take about 1,300 um2 a conveyor. None of the three was drawn or
+   run on the extraction, and the power-up bench does not run on the schematic biquad (it reads the
+   extracted name of the switch gate line), so the holds' settling was read from a transient at tt only.
