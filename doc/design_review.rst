@@ -422,21 +422,22 @@ the product changed, and every row below is open for the conveyor's build.
      - Three candidates: AC-coupled push-pull sinks with a resistor gate shift (C1), DC-coupled class AB
        (C2), push-pull with the pair's body on vt (C3).
      - Schematic with wire loads: C1 and C3 meet all 32 condition points at ss_cold and ff_hot (worst
-       -40.4 and -44.8 dB at ff_hot), C2 misses 14. C1 is kept; C3's input stage is judged again with
-       C1's output stage.
+       -40.4 and -44.8 dB at ff_hot), C2 misses 14. C1 was kept and read (P1 to P17). C4, C3's input
+       stage in C1, meets them with -42.3 dB at worst and is now the kept direction.
    * - N8
      - Push-pull raised fc 10 to 14% above ideal conveyors.
      - high
      - C1 drives the sinks with 0.47 of g's swing, widens the load M3/M4 to 16 um and drops CC.
      - fc_a +5.95% at tt and -0.44% at ff_hot against ideal conveyors (today's conveyor on the same
-       schematic +5.45% and +0.38%). C2 and C3 read +12 to +20%. Still 1 point over 5% at tt, and the
-       wider load costs the gm ratio (P2).
+       schematic +5.45% and +0.38%). C2 and C3 read +12 to +20%. C4 reads +4.7% and -0.1% with a load
+       of 24 um, which costs more of the gm ratio (P2).
    * - N9
      - Node A's offset from the Z:X idle mismatch sets the mismatch tail of THD.
      - high
      - Not mended at its source in any candidate.
      - C1 meets 30 of 30 samples at ss_cold (worst -46.5 dB) through the tail room of its gate shift, but
-       node A's spread grows (P5).
+       node A's spread grows (P5). C4 meets them with -52.9 dB at worst, with node A of biquad 2 spread
+       over -50.6 to +54.3 mV.
    * - P1
      - device_margin at ss_cold: 33.7 mV, PX of biquad 2's filter conveyor (today 39.3 mV on the same
        schematic); over 30 mismatch samples that device falls to 1.2 mV (today 25.0 mV).

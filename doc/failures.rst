@@ -412,8 +412,23 @@ Conveyor candidates, second round (open)
    needs was not built. C3 is not kept as it stands: fc_a reaches 74.8 MHz and gain_a 20.6 dB at ff_hot,
    both over their limits, and its holds take 10 to 30 us to settle at ss_cold, far longer than the 2 us
    before the first range change. Its input stage has no resistor and no noise, so it is judged again with
-   C1's output stage. C1 is the kept direction. It still misses noise_a at tt by 0.15 pA/rtHz, fc against
-   ideal conveyors at tt by 1 point, and device_margin at ss_cold (PX of the last filter conveyor), and
-   its resistors and bypass capacitors take about 1,300 um2 a conveyor. None of the three was drawn or
+   C1's output stage. C1 was kept and read once more before any drawing (design review, rows P1 to
+   P17). It still misses noise_a at tt by 0.15 pA/rtHz, fc against ideal conveyors at tt by 1 point,
+   and device_margin at ss_cold (PX of the last filter conveyor), and its resistors and bypass
+   capacitors take about 1,300 um2 a conveyor. None of the three was drawn or
    run on the extraction, and the power-up bench does not run on the schematic biquad (it reads the
    extracted name of the switch gate line), so the holds' settling was read from a transient at tt only.
+
+   C4 puts C3's input stage into C1 (runs of 2026-12-25, same schematic). The gate shift, its resistors
+   and its bypass capacitors go, and the pair sits in an isolated p-well with its body on vt, decoupled by
+   a 10 by 20 um MOS capacitor. The tail units went from 7 to 8 um, the load M3/M4 from 16 to 24 um (fc),
+   and the VPC diode from 1.55 to 1.4 um, which moves room from PXC to PX at ss_cold. It reads thd_a
+   -58.8 and -46.3 dB at ss_cold and ff_hot, the 32 condition points met (worst -47.8 and -42.3 dB),
+   30 of 30 mismatch samples at ss_cold met (worst -52.9 dB), loop_pm 51.6 deg and loop_gm 11.7 dB at
+   ss_cold, fc_a +4.7% and -0.1% against ideal conveyors at tt and ff_hot, noise 14.8 / 13.9 pA/rtHz and
+   idd 2.06 mA at tt, and device_margin 56.3 and 69.5 mV (PX at ss_cold, PZC at ff_hot). A VPC diode of
+   1.2 um gave 74.8 mV at ss_cold but 26.5 mV at ff_hot and thd_a -43.6 dB there. The body-source junction
+   of the pair is forward-biased by 0.39 V at ss_cold and 0.03 V at ff_hot. C4 takes about 1,300 um2 a
+   conveyor less than C1 and adds a deep n-well. It still carries C1's sinks, holds and wide load, so the
+   reading's rows P2, P4, P5, P6 and P14 hold for it too, and the load of 24 um lowers the gm ratio further.
+   C4 is the kept direction. Its power-up was not run, and nothing of it is drawn.
