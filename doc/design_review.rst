@@ -443,7 +443,8 @@ the product changed, and every row below is open for the conveyor's build.
        schematic); over 30 mismatch samples that device falls to 1.2 mV (today 25.0 mV).
      - high
      - PX's room at ss_cold with margin for mismatch; the worst device printed over the samples too.
-     - Open.
+     - Open. A VPC diode of 1.4 um gives 56.3 mV (C4) and 53.0 mV (C5) at nominal; C5 falls to 12.6 mV
+       in one of 30 DC samples.
    * - P2
      - The wider load halves the gm ratio of the technique: gm(M1)/gm(M3) 1.44 to 1.73 over the corners,
        against 2.9 to 3.1 today. The wider load is also what gives M2 its drain room.
@@ -477,7 +478,8 @@ the product changed, and every row below is open for the conveyor's build.
      - high
      - Holds that settle before the first allowed range change at ss_cold with X and Z tracking, or the
        settling stated; a power-up bench that runs on the schematic.
-     - Open.
+     - Open. Chains of two 4 um nfets (C5): sink gates within 1.8 mV and OUT within 1.5 uA at 3 us at
+       ss_cold, noise_b 14.85 pA/rtHz. The bench still reads the extracted name.
    * - P7
      - Overload recovery now follows the holds' time constant, not 131 ns. Not run.
      - medium

@@ -432,3 +432,22 @@ Conveyor candidates, second round (open)
    conveyor less than C1 and adds a deep n-well. It still carries C1's sinks, holds and wide load, so the
    reading's rows P2, P4, P5, P6 and P14 hold for it too, and the load of 24 um lowers the gm ratio further.
    C4 is the kept direction. Its power-up was not run, and nothing of it is drawn.
+
+   C5 revised C1 against the reading (same schematic, runs of 2026-12-25). Hold chains of two 4 um nfets
+   in place of six 8 um ones bring the sink gates within 1.8 mV of vn and OUT within 1.5 uA at the first
+   allowed range change at ss_cold (C1: 26 mV and -12.1 uA, transient decks of their own, since the
+   power-up bench does not run on the schematic), and a VPC diode of 1.42 um gives device_margin 53.0 and
+   73.3 mV. noise_a rose to 15.25 pA/rtHz, loop_pm fell to 51.7 deg, fc_a reads +6.3% against ideal
+   conveyors at tt, PX falls to 12.6 mV in one of 30 DC mismatch samples at ss_cold, and node A's spread
+   (23.4 mV) and the gm ratio (1.44 to 1.75) are as C1's. Attempts on the gm ratio and node A's offset:
+
+   - The load back at 3 um with sinks of 10.8 um2 units and no ground MOS capacitors: gm ratio 3.0 to
+     3.3 and noise 14.4 / 13.9 pA/rtHz, but fc_a +15.2% against ideal conveyors at tt.
+   - Sinks of 4.8 by 1 um without ground MOS capacitors: fc_a +5.6% and loop_pm 41.8 deg, and with a
+     3 um load +10.5% and 43.0 deg. With half-size ground capacitors: +7.8% and 48.0 deg.
+   - Cascodes PXC and PZC at 6 um: device_margin 74.8 mV at ss_cold, but thd_a -42.7 dB at ff_hot and
+     three condition points at -39.6 to -39.9 dB.
+
+   The sinks' gate network (the ground MOS capacitors against the sinks' length) sets fc and loop_pm,
+   and the gm ratio, the sink area, fc and loop_pm pull against each other there. C5's holds and VPC
+   diode go into the kept direction (C4). P2 and P5 are still open.
