@@ -292,7 +292,8 @@ which CI prints, and the design failures notes hold the attempts.
   50 mV only where THD at ff_hot misses its limit.
 - Crossings. fc_a leaves 38 to 68 MHz (up to 73.3 MHz) and fc_b leaves 19 to 34 MHz (up to 35.7 MHz) at
   -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (36.3 and
-  17.6 MHz, R4). The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
+  17.6 MHz, R4), and fc_b also falls below 19 MHz at ss, 125 C and 1.98 V with high R and C, a case that fails
+  and that R4 does not run. The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
   passives set it there. A trim of R1 and R2 would be needed to hold fc over the full crossings.
 - fc against ideal conveyors. Within 5% at ss_cold and three of the six crossings, but fc_a is -6.4% at
   ff_cold_1v98_rclow, -9.6% at ff_hot_1v62_rclow and -8.7% at ff_hot_1v98_rchigh (R4).
