@@ -10,9 +10,7 @@ rcma vcmsa vcma 10
 vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb 10
 irefa 0 irefa {iref_dc}
-rrefa irefa 0 1meg
 irefb 0 irefb {iref_dc}
-rrefb irefb 0 1meg
 vrngl rngsa 0 0
 rrnga rngsa rnga 1k
 vrngh rngsb 0 {vdd}

@@ -4,7 +4,6 @@
 * SUPPLY, REFERENCE
 vdd vdd 0 {vdd}
 iref 0 iref 25u
-rref iref 0 1meg
 
 * MIRROR
 xdut iref ibp_in1 ibx_in1 ibp_fil1 ibx_fil1 ibp_in2 ibx_in2 ibp_fil2 ibx_fil2 vdd 0 bias

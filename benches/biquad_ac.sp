@@ -10,7 +10,6 @@ vcm vcms 0 {vdd/2}
 rcm vcms vcm 10
 xcv vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 iref 0 iref 25u
-rref iref 0 1meg
 vrng rngs 0 0
 rrng rngs rng 1k
 xbias iref ibp1 ibx1 ibp2 ibx2 ibp3 ibx3 ibp4 ibx4 vdd 0 bias

@@ -17,7 +17,6 @@ vmid mid 0 pwl(0 0 {ramp} {vdd/2})
 vcm vcms 0 pwl(0 0 {ramp} {vdd/2})
 rcm vcms vcm 10
 iref 0 iref pwl(0 0 {ramp} 25u)
-rref iref 0 1meg
 vrng rngs 0 pwl(0 0 {tab} 0 {tab+1n} {vdd} {tba} {vdd} {tba+1n} 0)
 rrng rngs rng 1k
 

@@ -21,7 +21,6 @@ vmid mid 0 pwl(0 0 {ramp} {vdd/2})
 vcm vcms 0 pwl(0 0 {ramp} {vdd/2})
 rcm vcms vcm 10
 iref 0 iref pwl(0 0 {tref} 0 {tref+ramp} {iref_dc})
-rref iref 0 1meg
 vrng rngs 0 pwl(0 0 {tab1} 0 {tab1+1n} {vdd} {tba} {vdd} {tba+1n} 0 {tab2} 0 {tab2+1n} {vdd})
 rrng rngs rng 1k
 

@@ -11,7 +11,6 @@ vrngh rngsb 0 {vdd}
 vcma vcmsa 0 {vdd/2}
 rcma vcmsa vcma 10
 irefa 0 irefa 25u
-rrefa irefa 0 1meg
 rrnga rngsa rnga 1k
 iina mid d_a1 dc 0
 rsa d_a1 mid 50k
@@ -36,7 +35,6 @@ ipa4 0 s_a4 dc 0 ac 0
 vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb 10
 irefb 0 irefb 25u
-rrefb irefb 0 1meg
 rrngb rngsb rngb 1k
 iinb mid d_b1 dc 0
 rsb d_b1 mid 50k

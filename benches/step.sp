@@ -20,9 +20,7 @@ rcma vcmsa vcma 10
 vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb 10
 irefa 0 irefa 25u
-rrefa irefa 0 1meg
 irefb 0 irefb 25u
-rrefb irefb 0 1meg
 vrnga rngsa 0 0
 rrnga rngsa rnga 1k
 vrngb rngsb 0 {vdd}

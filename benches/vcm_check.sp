@@ -12,9 +12,7 @@ rcma vcmsa vcma {max(rvcm, 1e-6)}
 vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb {max(rvcm, 1e-6)}
 irefa 0 irefa 25u
-rrefa irefa 0 1meg
 irefb 0 irefb 25u
-rrefb irefb 0 1meg
 vrngl rngsa 0 0
 rrnga rngsa rnga 1k
 vrngh rngsb 0 {vdd}

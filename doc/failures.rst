@@ -451,3 +451,20 @@ Conveyor candidates, second round (open)
    The sinks' gate network (the ground MOS capacitors against the sinks' length) sets fc and loop_pm,
    and the gm ratio, the sink area, fc and loop_pm pull against each other there. C5's holds and VPC
    diode go into the kept direction (C4). P2 and P5 are still open.
+
+Bias and low supply
+-------------------
+
+Loop gain margin under 10 dB with the full IREF (open)
+   Every bench drove IREF with a 1 MOhm resistor across the 25 uA source. The pin sits at 1.30 V at tt,
+   1.40 V at ss_cold and 1.18 V at ff_hot, so the mirror got 23.6 to 23.8 uA, and every figure was taken
+   about 5% short of the stated bias. The benches now drive the pin with the source alone. With 25 uA in
+   the pin, the filter conveyor of biquad 2 has 9.93 dB of gain margin in range B and 9.99 dB in range A at
+   ss_cold (``signoff sim signoff/wispbq.toml stability --corner ss_cold``, extracted biquad, 2026-12-25),
+   against 10.3 dB with the resistor. Its IBX output carries 1.6 times that of biquad 1, so its loop
+   crosses at 470 MHz against 380 MHz.
+
+THD at ff, 1.62 V, -40 C (open)
+   No run put fast devices at 1.62 V and -40 C. With low R and C there, fc_a sits at 68.4 MHz and thd_a
+   reads -39.86 dB (range B -47.5 dB), against -41.9 dB at ff_hot (``signoff sim signoff/wispbq.toml thd
+   --corner ff_hot``, extracted biquad, 2026-12-25). Both ranges are now rows at that point.

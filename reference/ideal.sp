@@ -13,7 +13,6 @@ vmid mid 0 {vdd/2}
 vcma vcmsa 0 {vdd/2}
 rcma vcmsa vcma 10
 irefa 0 irefa 25u
-rrefa irefa 0 1meg
 vrnga rngsa 0 0
 rrnga rngsa rnga 1k
 iina mid ina dc 0 ac 1
@@ -28,7 +27,6 @@ rla la mid 200
 vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb 10
 irefb 0 irefb 25u
-rrefb irefb 0 1meg
 vrngb rngsb 0 {vdd}
 rrngb rngsb rngb 1k
 iinb mid inb dc 0 ac 1
@@ -43,7 +41,6 @@ rlb lb mid 200
 vcmai vcmsai 0 {vdd/2}
 rcmai vcmsai vcmai 10
 irefai 0 irefai 25u
-rrefai irefai 0 1meg
 vrngai rngsai 0 0
 rrngai rngsai rngai 1k
 iinai mid inai dc 0 ac 1
@@ -58,7 +55,6 @@ rlai lai mid 200
 vcmbi vcmsbi 0 {vdd/2}
 rcmbi vcmsbi vcmbi 10
 irefbi 0 irefbi 25u
-rrefbi irefbi 0 1meg
 vrngbi rngsbi 0 {vdd}
 rrngbi rngsbi rngbi 1k
 iinbi mid inbi dc 0 ac 1

@@ -9,7 +9,6 @@ vcm vcm 0 {vdd/2}
 
 * BIAS MIRROR, outputs 1 and 2 at biquad 1's currents, 5 and 6 at biquad 2's
 ir 0 ir 25u
-rr ir 0 1meg
 xb ir bp1 bx1 vdd vdd bp2 bx2 vdd vdd vdd 0 bias
 
 * Source current into X beside RD and CD, Y at VCM, Z into a short to mid-rail. The bias pins

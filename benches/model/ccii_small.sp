@@ -11,13 +11,10 @@ vcm vcm 0 {vdd/2}
 * Each mirror feeds two conveyors at biquad 1's IBX current (outputs 1 to 4) and two at biquad 2's
 * (outputs 5 to 8), so every conveyor here gets exactly the current it has in the filter.
 ir1 0 ir1 25u
-rr1 ir1 0 1meg
 xb1 ir1 bpf1 bxf1 bpi1 bxi1 bpf2 bxf2 bpi2 bxi2 vdd 0 bias
 ir2 0 ir2 25u
-rr2 ir2 0 1meg
 xb2 ir2 bpa1 bxa1 bpb1 bxb1 bpa2 bxa2 bpb2 bxb2 vdd 0 bias
 ir3 0 ir3 25u
-rr3 ir3 0 1meg
 xb3 ir3 bpz1 bxz1 vdd vdd bpz2 bxz2 vdd vdd vdd 0 bias
 
 .subckt positions bpf bxf bpi bxi bpa bxa bpb bxb bpz bxz mid vcm vdd

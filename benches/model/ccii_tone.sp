@@ -11,7 +11,6 @@ vcm vcm 0 {vdd/2}
 
 * BIAS MIRROR, outputs 1 and 2 at biquad 1's currents, 5 and 6 at biquad 2's
 ir 0 ir 25u
-rr ir 0 1meg
 xb ir bp1 bx1 vdd vdd bp2 bx2 vdd vdd vdd 0 bias
 
 * Filter position, Y swung so that X carries about the 28 uA peak of the last conveyor in the filter

@@ -8,7 +8,6 @@ vmid mid 0 {vdd/2}
 vcm vcms 0 {vdd/2}
 rcm vcms vcm 10
 iref 0 iref 25u
-rref iref 0 1meg
 vrng rngs 0 pulse(0 0 0 1n 1n 1 2)
 rrng rngs rng 1k
 
