@@ -455,16 +455,102 @@ Conveyor candidates, second round (open)
 Bias and low supply
 -------------------
 
-Loop gain margin under 10 dB with the full IREF (open)
+Figures in this part are from ``signoff sim signoff/wispbq.toml BENCH --corner C --samples 0`` on the
+extracted biquad, runs of 2026-12-25, with 25 uA in the IREF pin. thd_a at ff, 1.62 V, -40 C is the row
+of that name, at ff_hot's low R and C.
+
+Loop gain margin under 10 dB with the full IREF
    Every bench drove IREF with a 1 MOhm resistor across the 25 uA source. The pin sits at 1.30 V at tt,
    1.40 V at ss_cold and 1.18 V at ff_hot, so the mirror got 23.6 to 23.8 uA, and every figure was taken
    about 5% short of the stated bias. The benches now drive the pin with the source alone. With 25 uA in
-   the pin, the filter conveyor of biquad 2 has 9.93 dB of gain margin in range B and 9.99 dB in range A at
-   ss_cold (``signoff sim signoff/wispbq.toml stability --corner ss_cold``, extracted biquad, 2026-12-25),
-   against 10.3 dB with the resistor. Its IBX output carries 1.6 times that of biquad 1, so its loop
-   crosses at 470 MHz against 380 MHz.
+   the pin, the filter conveyor of biquad 2 had 9.93 dB of gain margin in range B and 9.99 dB in range A
+   at ss_cold, against 10.3 dB with the resistor. Its IBX output carries 1.6 times that of biquad 1, so its
+   loop crosses at 470 MHz against 380 MHz.
 
-THD at ff, 1.62 V, -40 C (open)
-   No run put fast devices at 1.62 V and -40 C. With low R and C there, fc_a sits at 68.4 MHz and thd_a
-   reads -39.86 dB (range B -47.5 dB), against -41.9 dB at ff_hot (``signoff sim signoff/wispbq.toml thd
-   --corner ff_hot``, extracted biquad, 2026-12-25). Both ranges are now rows at that point.
+THD at ff, 1.62 V, -40 C
+   No run put fast devices at 1.62 V and -40 C. There, with low R and C, fc_a sits at 68.4 MHz and thd_a
+   read -39.86 dB (range B -47.5 dB), against -41.9 dB at ff_hot. Both ranges are now rows at that point.
+
+Gain margin against THD
+   Both misses sit on one trade. CC and the tail current buy gain margin with loop gain, and THD at
+   1.62 V pays for it. Squeezing PX (a wider VPC diode, narrower PX and PZ) buys both, but takes the
+   device margin of PX at ff_hot, a listed miss. Giving PX room (wider PX and PZ, wider cascodes) pays
+   both back. Each attempt below changed one thing on today's conveyor:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - loop_gm at ss_cold, dB
+        - thd_a at ff, 1.62 V, -40 C, dB
+        - thd_a at ff_hot, dB
+        - device margin at ff_hot / ss_cold, mV
+      * - none
+        - 9.93
+        - -39.86
+        - -41.90
+        - 22.6 / 54.2
+      * - CC 6.5 um
+        - 10.82
+        - -38.55
+        - -40.75
+        - not run
+      * - VPC diode 2.0 um
+        - 10.78
+        - -41.38
+        - -43.12
+        - -47.9 / not run
+      * - PX and PZ 3.5 um
+        - 10.24
+        - -40.53
+        - -43.07
+        - -9.9 / not run
+      * - PX and PZ 5 um
+        - 9.55
+        - -38.73
+        - -39.67
+        - 56.6 / 58.7
+      * - PX and PZ 5 um, VPC diode 1.95 um
+        - 10.20
+        - -40.09
+        - -42.03
+        - 11.0 / 40.2
+      * - cascodes 5 um
+        - 9.42
+        - -38.73
+        - -39.62
+        - 59.5 / not run
+      * - IBP outputs 4 um (tail current -11%)
+        - 10.53
+        - -38.33
+        - -40.70
+        - 22.9 / 54.3
+      * - IBX output of biquad 2's filter conveyor -8%
+        - 10.14
+        - -38.64
+        - -40.58
+        - 23.1 / 54.3
+      * - pair 13 um
+        - 10.52
+        - -39.60
+        - -42.11
+        - 22.5 / 46.1
+      * - load M3/M4 4 um
+        - 9.97
+        - -40.25
+        - -42.67
+        - 23.1 / 54.3
+      * - tail units 5.5 um
+        - 10.08
+        - -40.28
+        - -42.28
+        - 22.6 / 51.4
+
+   The load and the tail stand apart, because neither moves PX. A wider load lowers the V_SG of the load
+   diode and so raises the mirror node under M2's drain, and a narrower tail puts less capacitance on cs.
+   How much of their THD comes from each of these was not separated. The kept change takes both, the load M3/M4 at 4 um and the tail units at 5.5 um, with CC at
+   5.7 um: 10.28 dB, -40.40 dB, -42.82 dB, 23.1 / 51.3 mV. The wider load lowers the gm ratio of the pair
+   to its load at tt from 3.09 to 2.67 and raises R_x of the filter conveyor from 109 to 127 Ohm
+   (``signoff sim crossings/crossings.toml ccii_block --corner tt``, the conveyor alone); a 5 um or 6 um load
+   gives more THD but a ratio of 2.5 or 2.2. The load at 5 um with the tail at 5.5 um and CC at 5.8 um
+   gave 10.40 dB and -40.50 dB.

@@ -10,18 +10,24 @@ Their low V_SG keeps the bias mirror in
 saturation.} 60 -110 0 0 0.25 0.25 {}
 T {M3 and M4 are regular Vt, so their V_SD (the
 V_SG of PX) stays clear of V_DSsat at ff_hot.
-The short L puts the mirror pole above 2 GHz.} 640 -110 0 0 0.25 0.25 {}
+The short L puts the mirror pole above 2 GHz.
+W = 4 um lowers their V_SG for THD at 1.62 V
+and keeps the gm ratio near 2.7.} 640 -110 0 0 0.25 0.25 {}
 T {CC sets the dominant pole with the gates of PX
-and PZ. A smaller CC trades phase margin at
-ss_cold for THD at ff_hot.} 1000 -110 0 0 0.25 0.25 {}
+and PZ. A smaller CC trades gain margin at
+ss_cold for THD at ff_hot. Biquad 2's filter
+conveyor, at 1.6 times the IBX of biquad 1,
+sets the gain margin.} 1000 -110 0 0 0.25 0.25 {}
 T {The W of PC was set by simulation to split the
 headroom between PX and its cascode. THD at
 ff_hot favours the cascode.} 1560 -110 0 0 0.25 0.25 {}
 T {NX and NZ have L = 2 um for the X to
 Z ratio and the idle current.} 380 630 0 0 0.25 0.25 {}
 T {M1 and M2 have L = 0.25 um, because r_o at 0.15 um set
-R_x near 300 Ohm at 125 C. MT is wide for a low V_DSsat
-at ss_cold, where the pair leaves 0.13 V.} 660 630 0 0 0.25 0.25 {}
+R_x near 300 Ohm at 125 C. MT is 5.5 um, enough for a low
+V_DSsat at ss_cold, where the pair leaves 0.13 V,
+with little capacitance on cs, which the loop's
+gain margin feels.} 660 630 0 0 0.25 0.25 {}
 T {NB and NP have no cascode, because at ff_hot V_GS
 leaves no room for two V_DSsat. Their W was set on
 the extracted biquad for 25 uA a sink unit.} 1420 630 0 0 0.25 0.25 {}
@@ -189,7 +195,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 520 0 0 {name=NT
-W=7
+W=5.5
 L=0.5
 nf=1
 mult=1
@@ -272,7 +278,7 @@ C {devices/lab_pin.sym} 480 260 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 420 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 520 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 760 80 0 1 {name=M3
-W=3
+W=4
 L=0.15
 nf=2
 mult=1
@@ -286,7 +292,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=M4
-W=3
+W=4
 L=0.15
 nf=2
 mult=1
@@ -328,7 +334,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 810 520 0 0 {name=MT[9:0]
-W=7
+W=5.5
 L=0.5
 nf=1
 mult=1
@@ -350,7 +356,7 @@ C {devices/lab_pin.sym} 920 330 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 450 0 1 {name=l20 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 770 520 0 0 {name=l21 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 830 520 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 120 2 0 {name=CC model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 120 2 0 {name=CC model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 80 0 0 {name=PZ[8:0]
 W=4
 L=0.45
