@@ -545,3 +545,29 @@ the product changed, and every row below is open for the conveyor's build.
      - low
      - A floorplan estimate before drawing.
      - Open.
+
+Bias and low supply
+-------------------
+
+Two faults were found after the candidates' reading, each with one row below. Figures are from ``signoff
+run signoff/wispbq.toml`` of 2026-12-25 on the extracted biquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Q1
+     - loop_gm 9.93 dB at ss_cold with 25 uA in the IREF pin.
+     - medium
+     - Benches drive the pin alone; load 4 um, tail units 5.5 um, CC 5.7 um.
+     - loop_gm 10.28 dB, loop_pm 49.5 deg at ss_cold.
+   * - Q2
+     - thd_a -39.86 dB at ff, -40 C, 1.62 V, never run.
+     - medium
+     - Rows in both ranges there; the same conveyor change.
+     - thd_a_ff_cold_1v62 -40.40 dB, thd_b_ff_cold_1v62 -47.19 dB.

@@ -554,3 +554,10 @@ Gain margin against THD
    (``signoff sim crossings/crossings.toml ccii_block --corner tt``, the conveyor alone); a 5 um or 6 um load
    gives more THD but a ratio of 2.5 or 2.2. The load at 5 um with the tail at 5.5 um and CC at 5.8 um
    gave 10.40 dB and -40.50 dB.
+
+   The kept change costs fc at the slow and hot crossings. The filter conveyor's R_x rises from 109 to
+   127 Ohm at tt and adds to R2. With it and the full IREF, fc_b at ss, 125 C, 1.62 V with high R and C
+   falls from 19.04 to 18.90 MHz, below its window, and fc_a against ideal conveyors moves from -6.4, -9.6
+   and -8.7% to -8.3, -10.6 and -9.7% at the three crossings that missed 5% before (``make crossings``,
+   extracted, 2026-12-25, against ``make hold`` and ``make crossings`` of 2026-12-24, made before both
+   changes). Both are listed.

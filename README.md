@@ -38,49 +38,53 @@ runs the long sweeps. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `signoff run signoff/wispbq.toml` on 2026-12-24, made after the capacitor bank's hold, the last circuit
-change, with both biquads as the extracted layout (Magic, capacitance only) and the bias mirror as a
+From `signoff run signoff/wispbq.toml` on 2026-12-25, made after the last circuit change (the conveyor's load,
+tail and CC), with both biquads as the extracted layout (Magic, capacitance only) and the bias mirror as a
 schematic, at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R
-and C). The run ends SIGNOFF OPEN: 44 of its 52 rows are met, and the eight that miss are all in
-`signoff/pending` with their figures (thd_a_mismatch, the project's device_margin and six rows of THD in
-range A over the stated operating conditions). A release run (`--release`) admits no open row, so it would
-end SIGNOFF FAIL; it was not run for this table. Mismatch rows give the least and greatest of 30 fixed-seed
-samples at each corner they name.
+and C). Every bench drives 25 uA into the IREF pin. With the pending list as it now stands the run ends
+SIGNOFF OPEN: 47 of its 54 rows are met, and the seven that miss are all in `signoff/pending` with their
+figures (the project's device_margin and six rows of THD in range A over the stated operating conditions).
+A release run (`--release`) admits no open row, so it would end SIGNOFF FAIL; it was not run for this table.
+Mismatch rows give the least and greatest of 30 fixed-seed samples at each corner they name.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| fc_a | MHz | 38 to 68 | 51.5 | 42.1 | 60.8 | met |
-| fc_b | MHz | 19 to 34 | 24.9 | 20.4 | 30.2 | met |
-| gain_a | dB | 10 to 20 | 16.3 | 16.2 | 16.2 | met |
-| gain_b | dB | 10 to 20 | 15.7 | 15.8 | 15.3 | met |
-| atten_a | dB | at least 12 | 20.7 | 16.6 | 31.4 | met |
-| atten_b | dB | at least 12 | 17.1 | 16.3 | 20.5 | met |
-| thd_a | dB | at most -40 | -44.9 | -44.3 | -40.6 | met |
-| thd_b | dB | at most -40 | -52.8 | -51.1 | -46.6 | met |
-| noise_a | pA/rtHz | at most 25 | 14.2 | 11.8 | 18.5 | met |
-| noise_b | pA/rtHz | at most 25 | 12.7 | 10.7 | 16.2 | met |
-| noise stretch, both ranges | pA/rtHz | at most 15 at tt | 14.2, 12.7 | | | reached |
-| idd | mA | at most 2.2 at tt | 1.94 | | | met |
-| function_tt, function, three tones through two range changes | dB | 10 to 20 | 15.6 to 16.3 | 15.3 to 15.8 | 15.2 to 16.0 | met |
-| loop_pm, worst of 4 loops, 2 ranges | deg | at least 45 | 55.5 | 49.6 | 61.7 | met |
-| loop_gm | dB | at least 10 | 11.9 | 10.3 | 14.3 | met |
-| headroom | V | at most 1.62 | 1.51 | 1.59 | 1.42 | met |
-| gain_a_mismatch, gain_b_mismatch | dB | 10 to 20 | 16.0 to 16.6, 15.3 to 15.9 | | | met |
-| idd_mismatch | mA | at most 2.2 | 1.87 to 2.00 | | | met |
-| thd_a_mismatch | dB | at most -40 | -50.7 to -42.1 | -49.2 to -37.2 | | missed in 2 of 30 at ss_cold (samples 7 and 6, -37.2 and -38.5 dB) |
-| thd_b_mismatch | dB | at most -40 | -57.5 to -48.5 | -55.0 to -42.3 | | met |
-| model, gain error of the model filter, both ranges | dB | at most 0.5 | 0.011 | 0.011 | 0.052 | met |
-| thd_a over the operating conditions, worst two combinations of each corner (project rows) | dB | at most -40 | -38.2, -38.8 | -35.5, -36.7 | -36.0, -36.4 | missed |
-| thd_b over the operating conditions, the same combinations (project rows) | dB | at most -40 | -43.9, -43.5 | -40.3, -42.3 | -40.4, -40.2 | met |
-| device_margin (project row) | mV | at least 50 | | 56.9 | 27.9 | missed at ff_hot |
-| range_change_ab, range_change_ba (project rows) | uA | at most 10 | 3.5, 0.3 | 2.9, 0.5 | 3.7, 0.3 | met |
-| powerup_change_ab, powerup_edge_ba, powerup_edge_ab (project rows) | uA | at most 10 | 1.6, 0.6, 1.6 | 1.5, 0.6, 1.5 | 2.5, 1.0, 2.5 | met |
+| fc_a | MHz | 38 to 68 | 50.8 | 41.7 | 60.0 | met |
+| fc_b | MHz | 19 to 34 | 24.6 | 20.3 | 29.6 | met |
+| gain_a | dB | 10 to 20 | 15.9 | 16.0 | 15.7 | met |
+| gain_b | dB | 10 to 20 | 15.4 | 15.7 | 15.0 | met |
+| atten_a | dB | at least 12 | 19.8 | 16.3 | 29.5 | met |
+| atten_b | dB | at least 12 | 17.0 | 16.3 | 19.9 | met |
+| thd_a | dB | at most -40 | -46.7 | -45.4 | -42.8 | met |
+| thd_b | dB | at most -40 | -53.9 | -50.8 | -48.8 | met |
+| noise_a | pA/rtHz | at most 25 | 14.4 | 11.9 | 18.7 | met |
+| noise_b | pA/rtHz | at most 25 | 12.9 | 10.9 | 16.4 | met |
+| noise stretch, both ranges | pA/rtHz | at most 15 at tt | 14.4, 12.9 | | | reached |
+| idd | mA | at most 2.2 at tt | 2.05 | | | met |
+| function_tt, function, three tones through two range changes | dB | 10 to 20 | 15.4 to 15.9 | 15.1 to 15.5 | 14.9 to 15.6 | met |
+| loop_pm, worst of 4 loops, 2 ranges | deg | at least 45 | 55.8 | 49.5 | 62.5 | met |
+| loop_gm | dB | at least 10 | 11.8 | 10.3 | 14.3 | met |
+| headroom | V | at most 1.62 | 1.54 | 1.617 | 1.46 | met |
+| gain_a_mismatch, gain_b_mismatch | dB | 10 to 20 | 15.7 to 16.2, 15.1 to 15.8 | | | met |
+| idd_mismatch | mA | at most 2.2 | 1.96 to 2.15 | | | met |
+| thd_a_mismatch | dB | at most -40 | -53.7 to -41.5 | -51.1 to -41.8 | | met |
+| thd_b_mismatch | dB | at most -40 | -59.6 to -46.0 | -57.9 to -45.5 | | met |
+| model, gain error of the model filter, both ranges | dB | at most 0.5 | 0.012 | 0.002 | 0.020 | met |
+| thd_a over the operating conditions, worst two combinations of each corner (project rows) | dB | at most -40 | -39.7, -39.9 | -36.2, -37.5 | -37.7, -37.8 | missed |
+| thd_b over the operating conditions, the same combinations (project rows) | dB | at most -40 | -44.6, -44.0 | -40.4, -42.3 | -42.0, -41.4 | met |
+| thd_a, thd_b at ff, -40 C, 1.62 V, low R and C (project rows, under ff_hot) | dB | at most -40 | | | -40.4, -47.2 | met |
+| device_margin (project row) | mV | at least 50 | | 51.3 | 23.1 | missed at ff_hot |
+| range_change_ab, range_change_ba (project rows) | uA | at most 10 | 3.0, 0.3 | 2.5, 0.5 | 3.0, 0.3 | met |
+| powerup_change_ab, powerup_edge_ba, powerup_edge_ab (project rows) | uA | at most 10 | 1.5, 0.6, 1.6 | 1.5, 0.6, 1.5 | 2.4, 0.9, 2.4 | met |
 | powerup_gate_a, switch gate line before the first change to B (project row) | VDD | at most 0.1 | below 1e-6 | below 1e-6 | below 1e-6 | met |
-| powerup_change_ab with IREF 22.5 uA, and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.6 | 1.4 | 2.5 | met |
-| range A after power-up at -40 C and 1.98 V (fc_a_cold_1v98 at ff, fc_a_tt_cold_iref_low at tt with IREF 22.5 uA; project rows) | MHz | at least 38 | 52.9 | | 68.2 | met |
-| powerup_change_ab at -40 C and 1.98 V (ff; tt with IREF 22.5 uA), and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.6 | | 2.1 | met |
-| step_overshoot_a, step_overshoot_b (project rows) | % | at most 10 | 0.01, 0.05 | 0.02, 0.04 | 0.01, 0.07 | met |
-| model_gain_a (project row) | dB | 10 to 20 | 16.3 | 16.2 | 16.3 | met |
+| powerup_change_ab with IREF 22.5 uA, and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.5 | 1.4 | 2.4 | met |
+| range A after power-up at -40 C and 1.98 V (fc_a_cold_1v98 at ff, fc_a_tt_cold_iref_low at tt with IREF 22.5 uA; project rows) | MHz | at least 38 | 52.2 | | 66.9 | met |
+| powerup_change_ab at -40 C and 1.98 V (ff; tt with IREF 22.5 uA), and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.7 | | 2.0 | met |
+| step_overshoot_a, step_overshoot_b (project rows) | % | at most 10 | 0.01, 0.05 | 0.02, 0.04 | 0.01, 0.06 | met |
+| model_gain_a (project row) | dB | 10 to 20 | 15.95 | 15.96 | 15.73 | met |
+
+The headroom row holds at ss_cold by 3 mV: the filter keeps its gain within 0.5 dB of its 1.8 V value down
+to 1.617 V there.
 
 The conditions rows run THD at every combination of IREF 22.5 and 27.5 uA, a load at OUT of 500 Ohm or a short (1 mOhm)
 returned 100 mV below or above VCM, and VCM 50 mV below or above mid-rail, and hold the two worst
@@ -92,24 +96,24 @@ where the first hold of the capacitor bank stuck in range B. fc_a_cold_1v98 sits
 
 The model rows come from the model bench, which cuts each conveyor out of the extracted biquad, fits the
 Verilog-A model to it from its block benches at the corner, and runs the filter once on the transistors and
-once on the model. At tt the model gives fc_a of 51.9 MHz and noise at fc of 14.4 pA/rtHz, against
-51.5 MHz and 14.2 pA/rtHz on the transistors (same run). Its THD is pessimistic by 4 to 6 dB (`make sweeps`,
-and the design failures notes).
+once on the model. At tt the model gives fc_a of 51.2 MHz and noise at fc of 14.6 pA/rtHz, against
+50.8 MHz and 14.4 pA/rtHz on the transistors (same run). Its THD was pessimistic by 4 to 6 dB in `make sweeps`
+of 2026-12-24, which was made before the conveyor change and was not run again (design failures notes).
 
 ![Current gain of the whole filter at tt in both ranges](doc/response_tt.png)
 
 The response plot is written by `make plots` (doc/plot_response.py) from the ac bench at tt on the
-extracted biquad; its title names the run. The drawn biquad is 203 by 249 um (50,669 um2, biquad.area_um2 of
-`signoff run signoff/biquad.toml` on 2026-12-24, which ends SIGNOFF PASS with DRC clean in the kit's KLayout
+extracted biquad; its title names the run. The drawn biquad is 203 by 249 um (50,618 um2, biquad.area_um2 of
+`signoff run signoff/biquad.toml` on 2026-12-25, which ends SIGNOFF PASS with DRC clean in the kit's KLayout
 deck and Magic's full rules and LVS matched). It is shown in `doc/biquad_layout.png`, written by
-`make layout_plot`. One biquad alone, loaded by the next biquad's input, has fc_a of 54.5, 44.0 and 63.3 MHz
+`make layout_plot`. One biquad alone, loaded by the next biquad's input, has fc_a of 53.5, 43.4 and 62.6 MHz
 extracted at tt, ss_cold and ff_hot in that run.
 
 The capacitor bank holds both range switches closed until IBP1 of its biquad carries bias. A half copy of
 the IBP diode charges a 25 by 25 um MIM capacitor against a nfet mirror that sinks a quarter copy, so the
 hold node charges with a fixed fraction of the bias at every corner, supply and temperature. A leak of 30 to
 100 nA, which stops once the switches release, keeps them closed while IREF is absent and sets where the
-trip falls. From `make hold` on 2026-12-24 over the three corners and six crossings, each with IREF 22.5,
+trip falls. From `make hold` on 2026-12-24, made before the conveyor change and before the benches drove the full IREF into the pin, over the three corners and six crossings, each with IREF 22.5,
 25 and 27.5 uA: the hold trips at 1.16 to 3.74% of the IBP fed (the spread, about three to one, is the
 leak's), releases 382 to 724 ns after IBP arrives, and the bank then draws 3.63 to 5.56 uA. Range A is
 reached at every one of those 27 points (doc/records/hold.md, doc/records/hold_release.md).

@@ -3,7 +3,7 @@
 wispbq is a fourth-order band-pass filter for signal currents. It is made for the pilot tone and the
 management channel of an optical-link receiver, where it replaces an off-chip filter or an active-RC stage.
 The centre frequency is about 53 MHz in range A and about 26.5 MHz in range B, chosen by the RANGE pin. The
-filter draws 1.94 mA from 1.8 V and its input-referred noise at the centre is 14 pA/rtHz at the typical
+filter draws 2.05 mA from 1.8 V and its input-referred noise at the centre is 14 pA/rtHz at the typical
 corner.
 
 Two identical biquads are cascaded. Each holds an input conveyor, a filter conveyor, two 1.5 kOhm
@@ -70,7 +70,8 @@ The benches run with the typical source (50 kOhm and 0.2 pF) and load (200 Ohm a
 ranges is also run at the extremes of IREF, the OUT load and its return, and VCM together (IREF 22.5 or
 27.5 uA, a short or 500 Ohm returned 100 mV below or above VCM, VCM 50 mV below or above vdd/2); the two worst
 combinations of each corner are rows of the sign-off run (R1), and range A misses -40 dB at all six (see
-Electrical characteristics). The bound of 20 kOhm at IN comes from the filter's plan and was not simulated.
+Electrical characteristics). THD is also a row at ff, -40 C and 1.62 V with low R and C, where fc_a sits
+highest and PX has the least room. The bound of 20 kOhm at IN comes from the filter's plan and was not simulated.
 Every figure of this datasheet holds only within these conditions.
 
 ## Electrical characteristics
@@ -79,53 +80,55 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Centre frequency, range A | corners | 42.1 | 51.5 | 60.8 | MHz | R1 |
+| Centre frequency, range A | corners | 41.7 | 50.8 | 60.0 | MHz | R1 |
 | | -40 to 125 C at tt | 48.5 | | 52.9 | MHz | R6 |
 | | mismatch, 30 samples at ss_cold and at ff_hot | 44.4 | | 67.3 | MHz | R5 |
-| | crossings | 36.3 | | 73.3 | MHz | R4 |
+| | crossings | 35.9 | | 72.4 | MHz | R4 |
 | | after power-up, IREF 22.5 to 27.5 uA, corners and crossings | 36.2 | | 73.5 | MHz | R10 |
-| Centre frequency, range B | corners | 20.4 | 24.9 | 30.2 | MHz | R1 |
+| Centre frequency, range B | corners | 20.3 | 24.6 | 29.6 | MHz | R1 |
 | | -40 to 125 C at tt | 23.7 | | 25.5 | MHz | R6 |
 | | mismatch, 30 samples at ss_cold and at ff_hot | 21.0 | | 31.7 | MHz | R5 |
-| | crossings | 17.6 | | 35.7 | MHz | R4 |
-| Midband current gain, range A | corners | 16.2 | 16.3 | 16.3 | dB | R1 |
-| | mismatch, 30 samples at tt | 16.0 | | 16.6 | dB | R1 |
-| | crossings | 14.9 | | 17.9 | dB | R4 |
-| Midband current gain, range B | corners | 15.3 | 15.7 | 15.8 | dB | R1 |
-| | mismatch, 30 samples at tt | 15.3 | | 15.9 | dB | R1 |
-| | crossings | 14.9 | | 16.5 | dB | R4 |
-| Attenuation at 5 fc, below the peak, range A | corners | 16.6 | 20.7 | 31.4 | dB | R1 |
-| | crossings | 16.6 | | 34.6 | dB | R4 |
-| Attenuation at 5 fc, below the peak, range B | corners | 16.3 | 17.1 | 20.5 | dB | R1 |
-| | crossings | 16.3 | | 21.9 | dB | R4 |
-| THD, 10 uA peak at fc, range A | corners | | -44.9 | -40.6 | dB | R1 |
-| | mismatch, 30 samples at tt and at ss_cold (2 of 60 miss -40 dB) | | | -37.2 | dB | R1 |
-| | operating conditions, worst two at each corner (all six miss -40 dB) | | | -35.5 | dB | R1 |
+| | crossings | 17.4 | | 35.2 | MHz | R4 |
+| Midband current gain, range A | corners | 15.7 | 15.9 | 16.0 | dB | R1 |
+| | mismatch, 30 samples at tt | 15.7 | | 16.2 | dB | R1 |
+| | crossings | 14.6 | | 17.5 | dB | R4 |
+| Midband current gain, range B | corners | 15.0 | 15.4 | 15.7 | dB | R1 |
+| | mismatch, 30 samples at tt | 15.1 | | 15.8 | dB | R1 |
+| | crossings | 14.7 | | 16.3 | dB | R4 |
+| Attenuation at 5 fc, below the peak, range A | corners | 16.3 | 19.8 | 29.5 | dB | R1 |
+| | crossings | 16.3 | | 32.5 | dB | R4 |
+| Attenuation at 5 fc, below the peak, range B | corners | 16.3 | 17.0 | 19.9 | dB | R1 |
+| | crossings | 16.3 | | 21.1 | dB | R4 |
+| THD, 10 uA peak at fc, range A | corners | | -46.7 | -42.8 | dB | R1 |
+| | ff, -40 C, 1.62 V, low R and C | | | -40.4 | dB | R1 |
+| | mismatch, 30 samples at tt and at ss_cold | | | -41.5 | dB | R1 |
+| | operating conditions, worst two at each corner (all six miss -40 dB) | | | -36.2 | dB | R1 |
 | | VCM 50 mV below vdd/2 alone, ss_cold | | | -38.1 | dB | R7 |
 | | IREF 22.5 or 27.5 uA alone, tt | | | -41.5 | dB | R7 |
-| THD, 10 uA peak at fc, range B | corners | | -52.8 | -46.6 | dB | R1 |
-| | mismatch, 30 samples at tt and at ss_cold | | | -42.3 | dB | R1 |
-| | operating conditions, the same combinations | | | -40.2 | dB | R1 |
-| Input-referred noise current at fc, range A | corners | 11.8 | 14.2 | 18.5 | pA/rtHz | R1 |
+| THD, 10 uA peak at fc, range B | corners | | -53.9 | -48.8 | dB | R1 |
+| | ff, -40 C, 1.62 V, low R and C | | | -47.2 | dB | R1 |
+| | mismatch, 30 samples at tt and at ss_cold | | | -45.5 | dB | R1 |
+| | operating conditions, the same combinations | | | -40.4 | dB | R1 |
+| Input-referred noise current at fc, range A | corners | 11.9 | 14.4 | 18.7 | pA/rtHz | R1 |
 | | -40 to 125 C at tt | 12.4 | | 16.9 | pA/rtHz | R6 |
-| Input-referred noise current at fc, range B | corners | 10.7 | 12.7 | 16.2 | pA/rtHz | R1 |
+| Input-referred noise current at fc, range B | corners | 10.9 | 12.9 | 16.4 | pA/rtHz | R1 |
 | | -40 to 125 C at tt | 11.2 | | 15.1 | pA/rtHz | R6 |
-| Supply current | tt | | 1.94 | | mA | R1 |
-| | mismatch, 30 samples at tt | 1.87 | | 2.00 | mA | R1 |
+| Supply current | tt | | 2.05 | | mA | R1 |
+| | mismatch, 30 samples at tt | 1.96 | | 2.15 | mA | R1 |
 | | mismatch, 30 samples at ss_cold and at ff_hot | 1.85 | | 2.17 | mA | R5 |
 | Static current of one capacitor bank's hold, released | corners and crossings, IREF 22.5 to 27.5 uA | 3.63 | 4.19 | 5.56 | uA | R10 |
-| Phase margin, worst of the four conveyor loops, both ranges | corners | 49.6 | 55.5 | 61.7 | deg | R1 |
-| Gain margin, worst of the four conveyor loops, both ranges | corners | 10.3 | 11.9 | 14.3 | dB | R1 |
-| Lowest supply with the gain within 0.5 dB of its 1.8 V value | corners | 1.42 | 1.51 | 1.59 | V | R1 |
-| Least V_DS - V_DSsat of the conveyors and the bias mirror (50 mV sought; PX of biquad 2's filter conveyor) | ss_cold | 56.9 | | | mV | R1 |
-| | ff_hot | 27.9 | | | mV | R1 |
-| Start-up pulse at OUT when IREF arrives 1 us after VDD, peak | corners, IREF 22.5 uA, -40 C at 1.98 V | 181 | 304 | 501 | uA | R1 |
+| Phase margin, worst of the four conveyor loops, both ranges | corners | 49.5 | 55.8 | 62.5 | deg | R1 |
+| Gain margin, worst of the four conveyor loops, both ranges | corners | 10.3 | 11.8 | 14.3 | dB | R1 |
+| Lowest supply with the gain within 0.5 dB of its 1.8 V value | corners | 1.46 | 1.54 | 1.617 | V | R1 |
+| Least V_DS - V_DSsat of the conveyors and the bias mirror (50 mV sought) | ss_cold, a tail unit of biquad 2's input conveyor | 51.3 | | | mV | R1 |
+| | ff_hot, PX of biquad 2's filter conveyor | 23.1 | | | mV | R1 |
+| Start-up pulse at OUT when IREF arrives 1 us after VDD, peak | corners, IREF 22.5 uA, -40 C at 1.98 V | 185 | 381 | 508 | uA | R1 |
 | Switch gate line before the first change to range B | the same | | | 1e-6 | VDD | R1 |
-| Output excursion at the first change from A to B after power-up | the same | 1.4 | 1.6 | 2.5 | uA | R1 |
-| Output excursion at a change from A to B, tone on | corners | 2.9 | 3.5 | 3.7 | uA | R1 |
+| Output excursion at the first change from A to B after power-up | the same | 1.4 | 1.5 | 2.4 | uA | R1 |
+| Output excursion at a change from A to B, tone on | corners | 2.5 | 3.0 | 3.0 | uA | R1 |
 | Output excursion at a change from B to A, tone on | corners | 0.3 | 0.3 | 0.5 | uA | R1 |
-| Overshoot of one biquad for an input step | corners, both ranges | | 0.05 | 0.07 | % | R1 |
-| Midband gain, model against transistors, both ranges | corners | | 0.011 | 0.052 | dB | R1 |
+| Overshoot of one biquad for an input step | corners, both ranges | | 0.05 | 0.06 | % | R1 |
+| Midband gain, model against transistors, both ranges | corners | | 0.012 | 0.020 | dB | R1 |
 | 1 dB compression, input peak at fc | model at tt, both ranges | 40 | | | uA | R3 |
 | IM3, two tones of 5 uA peak 1 MHz either side of fc, range A | model at tt | | -59.0 | | dBc | R3 |
 | IM3, the same, range B | model at tt | | -65.4 | | dBc | R3 |
@@ -140,10 +143,10 @@ C).
 
 | Run | Command | Date | Biquad |
 |---|---|---|---|
-| R1 | `signoff run signoff/wispbq.toml` (corners tt, ss_cold, ff_hot, mismatch with 30 fixed-seed samples where a row asks for it, the operating conditions rows, the power-up rows, the model bench); it ends SIGNOFF OPEN | 2026-12-24 | extracted |
-| R2 | `signoff run signoff/biquad.toml` (DRC, LVS, one biquad's fc_a, biquad.area_um2); it ends SIGNOFF PASS | 2026-12-24 | extracted |
+| R1 | `signoff run signoff/wispbq.toml` (corners tt, ss_cold, ff_hot, mismatch with 30 fixed-seed samples where a row asks for it, the operating conditions rows, the power-up rows, the model bench); with the pending list as it now stands it ends SIGNOFF OPEN | 2026-12-25 | extracted |
+| R2 | `signoff run signoff/biquad.toml` (DRC, LVS, one biquad's fc_a, biquad.area_um2); it ends SIGNOFF PASS | 2026-12-25 | extracted |
 | R3 | `make sweeps` (long sweeps of the model at tt) | 2026-12-24 | model conveyors in the extracted biquad |
-| R4 | `make crossings` (six crossings of process, temperature, supply and passives, and ss_cold) | 2026-12-24 | extracted |
+| R4 | `make crossings` (six crossings of process, temperature, supply and passives, and ss_cold) | 2026-12-25 | extracted |
 | R5 | `make mismatch_corners` (30 samples at ss_cold and ff_hot) | 2026-12-24 | schematic |
 | R6 | `make temperature` (tt, 1.8 V, typical passives, -40 to 125 C) | 2026-12-24 | extracted |
 | R7 | `make thd_references` (VCM 50 mV off at ss_cold, IREF 10% off at tt) | 2026-12-24 | extracted |
@@ -151,7 +154,7 @@ C).
 | R9 | `make datasheet_plots` (the typical curves) | 2026-12-24 | extracted |
 | R10 | `make hold` (the capacitor bank's hold alone, and the filter's fc, at the three corners and six crossings, IREF 22.5, 25 and 27.5 uA) | 2026-12-24 | capacitor bank schematic; filter extracted |
 
-Every run above was made after the last circuit change, the capacitor bank's hold.
+R1, R2, R4 and the response plot of the README were made after the last circuit change, the conveyor's load, tail and CC, with 25 uA driven into the IREF pin. R3 and R5 to R10 were made on 2026-12-24, before that change, with benches whose 1 MOhm across the IREF source fed the mirror 1.2 to 1.4 uA short, and were not run again, so their figures belong to the earlier conveyor.
 
 ## Typical characteristics
 
@@ -195,7 +198,7 @@ OUT is the Z port of the last filter conveyor, a cascoded class-A output that id
 It must be returned to a node within 100 mV of VCM through at most 500 Ohm. The benches return it through
 200 Ohm and 0.2 pF to a mid-rail node of their own, and the operating conditions rows through 500 Ohm or a
 short returned 100 mV below or above VCM (R1). The output swing is limited by the class-A idle current of that
-conveyor (about 140 uA at its X port at tt, from the model fit), and THD at the rated 10 uA peak input is
+conveyor (149 uA at its X port at tt, from the model fit of R1), and THD at the rated 10 uA peak input is
 set by that swing.
 
 ### VCM
@@ -203,15 +206,15 @@ VCM is the mid-rail reference for every conveyor's Y port and the return of both
 currents of R1 flow into it, so its source impedance adds a shared impedance between the two biquads. Two
 10 pF capacitors at the R1 returns inside the IP decouple it. With a 10 Ohm source, fc_a is 3.3% higher at tt
 than with an ideal one, and 5.4% to 8.7% higher with 20 Ohm (R8). With VCM 50 mV off vdd/2, together with
-IREF 22.5 uA and a 500 Ohm load returned 100 mV above VCM, THD in range A is -35.5 to -38.8 dB, which misses
+IREF 22.5 uA and a 500 Ohm load returned 100 mV above VCM, THD in range A is -36.2 to -39.9 dB, which misses
 the -40 dB limit (R1). VCM 50 mV below vdd/2 alone gives -38.1 dB at ss_cold, and 50 mV above
 -48.9 dB (R7).
 
 ### RANGE
 RANGE is a static 1.8 V CMOS pin. Two inverters inside the capacitor bank make the gate drives of the
 switches of C1B and C2B. In range A the switched bottom plates are held at VSS by weak keepers, so the first
-change to range B throws only a few uA at OUT once 2 us have passed since power-up (1.4 to 2.5 uA over the
-corners, IREF 22.5 uA and -40 C at 1.98 V, R1). A change from A to B throws 2.9 to 3.7 uA at OUT and one from
+change to range B throws only a few uA at OUT once 2 us have passed since power-up (1.4 to 2.4 uA over the
+corners, IREF 22.5 uA and -40 C at 1.98 V, R1). A change from A to B throws 2.5 to 3.0 uA at OUT and one from
 B to A 0.3 to 0.5 uA, and the output is back within 0.5 dB of its final gain 38 to 66 ns after the edge (R1).
 
 ### Power-up
@@ -231,16 +234,18 @@ Over the three corners and six crossings, each with IREF 22.5, 25 and 27.5 uA (R
 The spread of the trip, about three to one, is set by the leak. Range A is reached at every one of those
 points; a hold left closed would give fc_a equal to fc_b. With IREF arriving 1 us after VDD, the switch gate
 lines stay below 1e-6 VDD before the first change to range B at every corner, at IREF 22.5 uA, and at -40 C
-and 1.98 V (R1). IREF arriving draws a start-up pulse at OUT of 181 to 501 uA peak (304 uA at tt), which the
-load must accept. The first change of range allowed, 2 us later, throws only 1.4 to 2.5 uA (R1).
+and 1.98 V (R1). IREF arriving draws a start-up pulse at OUT of 185 to 508 uA peak (381 uA at tt), which the
+load must accept. The first change of range allowed, 2 us later, throws only 1.4 to 2.4 uA (R1).
 
 ### IREF
-IREF is sunk by the bias mirror's diode and must be within 10% of 25 uA. The mirror gives 8 uA to the IBX
-pins of biquad 1 and 13 uA to those of biquad 2, which set X idle currents of 80 and 130 uA.
+IREF is sunk by the bias mirror's diode and must be within 10% of 25 uA. With 25 uA in the pin at tt, the
+mirror gives 10.4 uA to each IBP pin, 8.2 uA to the IBX pins of biquad 1 and 14.0 uA to those of biquad 2
+(`signoff sim crossings/crossings.toml bias_block --corner tt`, 2026-12-25), which set X idle currents of
+85 and 149 uA (model fit of R1).
 
 ## Layout
 
-One biquad is drawn (203 by 249 um, 50,669 um2, R2). Its conveyor mirrors are common-centroid rows (the 4:9
+One biquad is drawn (203 by 249 um, 50,618 um2, R2). Its conveyor mirrors are common-centroid rows (the 4:9
 PX and PZ units with dummies at the ends), the input pair and its load are ABBA, and the capacitors of each
 node sit side by side. The biquad is DRC clean in the kit's KLayout deck and in Magic's full rules and its
 LVS matches the schematic (R2, SIGNOFF PASS).
@@ -262,16 +267,16 @@ holds the largest midband gain error of both ranges to 0.5 dB.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Run |
 |---|---|---|---|---|---|
-| Midband gain error, largest of both ranges | 0.011 | 0.011 | 0.052 | dB | R1 |
-| Midband gain, range A, model / transistors | 16.32 / 16.31 | 16.21 / 16.20 | 16.27 / 16.21 | dB | R1 |
-| Midband gain, range B, model / transistors | 15.68 / 15.68 | 15.82 / 15.81 | 15.36 / 15.35 | dB | R1 |
-| fc, range A, model / transistors | 51.9 / 51.5 | 42.3 / 42.1 | 61.3 / 60.8 | MHz | R1 |
-| fc, range B, model / transistors | 25.0 / 24.9 | 20.5 / 20.4 | 30.3 / 30.2 | MHz | R1 |
-| Noise at fc, range A, model / transistors | 14.4 / 14.2 | 11.9 / 11.8 | 19.1 / 18.5 | pA/rtHz | R1 |
-| Noise at fc, range B, model / transistors | 12.8 / 12.7 | 10.8 / 10.7 | 16.5 / 16.2 | pA/rtHz | R1 |
+| Midband gain error, largest of both ranges | 0.012 | 0.002 | 0.020 | dB | R1 |
+| Midband gain, range A, model / transistors | 15.95 / 15.94 | 15.96 / 15.96 | 15.73 / 15.71 | dB | R1 |
+| Midband gain, range B, model / transistors | 15.45 / 15.45 | 15.67 / 15.67 | 15.01 / 15.02 | dB | R1 |
+| fc, range A, model / transistors | 51.2 / 50.8 | 41.9 / 41.7 | 60.5 / 60.0 | MHz | R1 |
+| fc, range B, model / transistors | 24.7 / 24.6 | 20.3 / 20.3 | 29.8 / 29.6 | MHz | R1 |
+| Noise at fc, range A, model / transistors | 14.6 / 14.4 | 12.0 / 11.9 | 19.3 / 18.7 | pA/rtHz | R1 |
+| Noise at fc, range B, model / transistors | 13.0 / 12.9 | 10.9 / 10.9 | 16.7 / 16.4 | pA/rtHz | R1 |
 
-The model's THD is pessimistic. At 10 uA peak at tt it gives -41.1 dB in range A and -46.4 dB in range B,
-against -44.9 and -52.8 dB on the transistors (R3). Its linearity records therefore overstate the
+The model's THD is pessimistic. At 10 uA peak at tt it gave -41.1 dB in range A and -46.4 dB in range B,
+against -44.9 and -52.8 dB on the transistors of the earlier conveyor (R3). Its linearity records therefore overstate the
 distortion, by 4 to 6 dB at 10 uA. Its X
 port loaded by a capacitance alone is unstable, as the transistor conveyor is with only its source on X.
 
@@ -280,23 +285,19 @@ port loaded by a capacitance alone is unstable, as the transistor conveyor is wi
 These are the items still open, each with its reason. They are listed in the project's pending list,
 which CI prints, and the design failures notes hold the attempts.
 
-- THD with mismatch. Two of 60 samples miss -40 dB in range A (samples 7 and 6 at ss_cold, -37.2 and
-  -38.5 dB, R1); the next is -40.2 dB. In the worst sample of an earlier run, node A of biquad 2 sat 45 mV
-  off VCM and the last filter conveyor's tail left saturation on A's negative peak; samples 7 and 6 of R1
-  were not examined. Four attempts are recorded.
 - THD over the operating conditions. In range A the worst two combinations of each corner miss -40 dB
-  (-38.2 dB at tt, -35.5 dB at ss_cold, -36.0 dB at ff_hot, R1), all with IREF 22.5 uA and the load returned
+  (-39.7 dB at tt, -36.2 dB at ss_cold, -37.7 dB at ff_hot, R1), all with IREF 22.5 uA and the load returned
   100 mV above VCM. Range B meets -40 dB there. A new conveyor is the planned fix.
-- Device margin at ff_hot (a row of the project). PX of the filter conveyor of biquad 2 has 27.9 mV above
-  V_DSsat against 50 mV (R1). At ff_hot the margins of PX and its cascode add to about 101 mV, and both reach
-  50 mV only where THD at ff_hot misses its limit.
-- Crossings. fc_a leaves 38 to 68 MHz (up to 73.3 MHz) and fc_b leaves 19 to 34 MHz (up to 35.7 MHz) at
-  -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (36.3 and
-  17.6 MHz, R4), and fc_b also falls below 19 MHz at ss, 125 C and 1.98 V with high R and C, a case that fails
-  and that R4 does not run. The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
+- Device margin at ff_hot (a row of the project). PX of the filter conveyor of biquad 2 has 23.1 mV above
+  V_DSsat against 50 mV (R1). Every change that gave PX 50 mV there (wider PX and PZ, wider cascodes) took
+  THD in range A at ff, -40 C, 1.62 V to -38.7 dB and the gain margin at ss_cold below 10 dB.
+- Crossings. fc_a leaves 38 to 68 MHz (up to 72.4 MHz) and fc_b leaves 19 to 34 MHz (up to 35.2 MHz) at
+  -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (35.9 and
+  17.4 MHz, R4), and fc_b also falls below 19 MHz at ss, 125 C and 1.98 V with high R and C, a case that fails
+  and that R4 does not run. fc_b is 18.9 MHz at ss, 125 C, 1.62 V with high R and C (R4). The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
   passives set it there. A trim of R1 and R2 would be needed to hold fc over the full crossings.
-- fc against ideal conveyors. Within 5% at ss_cold and three of the six crossings, but fc_a is -6.4% at
-  ff_cold_1v98_rclow, -9.6% at ff_hot_1v62_rclow and -8.7% at ff_hot_1v98_rchigh (R4).
+- fc against ideal conveyors. Within 5% at ss_cold and three of the six crossings, but fc_a is -8.3% at
+  ff_cold_1v98_rclow, -10.6% at ff_hot_1v62_rclow and -9.7% at ff_hot_1v98_rchigh (R4).
 - VCM source impedance. fc_a moves 3.3% at tt and 4.3% at ff_hot between an ideal VCM and a 10 Ohm one (R8).
-- Model THD, 4 to 6 dB pessimistic (R3).
-- THD goal of -43 dB at every corner, not reached (-40.6 dB at ff_hot, R1).
+- Model THD, 4 to 6 dB pessimistic on the earlier conveyor (R3).
+- THD goal of -43 dB at every corner, not reached (-42.8 dB at ff_hot, R1).
