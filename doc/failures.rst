@@ -176,7 +176,7 @@ Model THD does not follow the transistors (open)
    at 10 uA peak (ranges A and B) against -44.7 and -52.7 dB on the transistors (make sweeps, tt). The THD
    records of the model are therefore pessimistic by 4 to 6 dB, and say so.
 
-THD with mismatch (open)
+THD with mismatch
    thd_a with mismatch misses in one of 60 samples (sample 23 at ss_cold, -38.9 dB on the extracted biquad).
    In that sample node A of biquad 2 sits far enough below VCM that the last filter conveyor's tail nears
    V_DSsat on the negative peak. Attempts:
@@ -194,7 +194,12 @@ THD with mismatch (open)
    (``signoff sim crossings/crossings.toml thd --corner ss_cold_vcm_low,ss_cold --samples 0``, extracted
    biquad, 2026-12-24). Tail units of 7, 9 and 11 um gave thd_a of -37.6, -37.5 and -37.4 dB with VCM low
    and -44.2, -43.8 and -43.4 dB at ss_cold. The tail's V_DSsat is therefore not what limits THD there, and
-   the tail stays at 7 um.
+   the tail stayed at 7 um.
+
+   After the conveyor change of 2026-12-25 (Gain margin against THD below), every one of the 60 samples at
+   tt and ss_cold meets -40 dB, the worst -41.5 dB at tt (``signoff run signoff/wispbq.toml``, extracted,
+   2026-12-25). The changed netlist draws other devices from the same seeds, so no sample of that run
+   matches a sample of the earlier ones.
 
 Device margin of PX at ff_hot (open)
    PX of the last filter conveyor, at 130 uA, sits 27.9 mV above V_DSsat at ff_hot on the extracted biquad,

@@ -97,8 +97,8 @@ where the first hold of the capacitor bank stuck in range B. fc_a_cold_1v98 sits
 The model rows come from the model bench, which cuts each conveyor out of the extracted biquad, fits the
 Verilog-A model to it from its block benches at the corner, and runs the filter once on the transistors and
 once on the model. At tt the model gives fc_a of 51.2 MHz and noise at fc of 14.6 pA/rtHz, against
-50.8 MHz and 14.4 pA/rtHz on the transistors (same run). Its THD was pessimistic by 4 to 6 dB in `make sweeps`
-of 2026-12-24, which was made before the conveyor change and was not run again (design failures notes).
+50.8 MHz and 14.4 pA/rtHz on the transistors (same run). Its THD is pessimistic by 3 to 4 dB (`make sweeps` of
+2026-12-25, and the design failures notes).
 
 ![Current gain of the whole filter at tt in both ranges](doc/response_tt.png)
 
@@ -113,7 +113,7 @@ The capacitor bank holds both range switches closed until IBP1 of its biquad car
 the IBP diode charges a 25 by 25 um MIM capacitor against a nfet mirror that sinks a quarter copy, so the
 hold node charges with a fixed fraction of the bias at every corner, supply and temperature. A leak of 30 to
 100 nA, which stops once the switches release, keeps them closed while IREF is absent and sets where the
-trip falls. From `make hold` on 2026-12-24, made before the conveyor change and before the benches drove the full IREF into the pin, over the three corners and six crossings, each with IREF 22.5,
+trip falls. From `make hold` on 2026-12-25 over the three corners and six crossings, each with IREF 22.5,
 25 and 27.5 uA: the hold trips at 1.16 to 3.74% of the IBP fed (the spread, about three to one, is the
 leak's), releases 382 to 724 ns after IBP arrives, and the bank then draws 3.63 to 5.56 uA. Range A is
 reached at every one of those 27 points (doc/records/hold.md, doc/records/hold_release.md).

@@ -81,13 +81,13 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Centre frequency, range A | corners | 41.7 | 50.8 | 60.0 | MHz | R1 |
-| | -40 to 125 C at tt | 48.5 | | 52.9 | MHz | R6 |
-| | mismatch, 30 samples at ss_cold and at ff_hot | 44.4 | | 67.3 | MHz | R5 |
+| | -40 to 125 C at tt | 48.0 | | 52.1 | MHz | R6 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 44.1 | | 66.5 | MHz | R5 |
 | | crossings | 35.9 | | 72.4 | MHz | R4 |
-| | after power-up, IREF 22.5 to 27.5 uA, corners and crossings | 36.2 | | 73.5 | MHz | R10 |
+| | after power-up, IREF 22.5 to 27.5 uA, corners and crossings | 35.8 | | 72.5 | MHz | R10 |
 | Centre frequency, range B | corners | 20.3 | 24.6 | 29.6 | MHz | R1 |
-| | -40 to 125 C at tt | 23.7 | | 25.5 | MHz | R6 |
-| | mismatch, 30 samples at ss_cold and at ff_hot | 21.0 | | 31.7 | MHz | R5 |
+| | -40 to 125 C at tt | 23.4 | | 25.2 | MHz | R6 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 20.9 | | 31.2 | MHz | R5 |
 | | crossings | 17.4 | | 35.2 | MHz | R4 |
 | Midband current gain, range A | corners | 15.7 | 15.9 | 16.0 | dB | R1 |
 | | mismatch, 30 samples at tt | 15.7 | | 16.2 | dB | R1 |
@@ -110,12 +110,12 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 | | mismatch, 30 samples at tt and at ss_cold | | | -45.5 | dB | R1 |
 | | operating conditions, the same combinations | | | -40.4 | dB | R1 |
 | Input-referred noise current at fc, range A | corners | 11.9 | 14.4 | 18.7 | pA/rtHz | R1 |
-| | -40 to 125 C at tt | 12.4 | | 16.9 | pA/rtHz | R6 |
+| | -40 to 125 C at tt | 12.6 | | 17.1 | pA/rtHz | R6 |
 | Input-referred noise current at fc, range B | corners | 10.9 | 12.9 | 16.4 | pA/rtHz | R1 |
-| | -40 to 125 C at tt | 11.2 | | 15.1 | pA/rtHz | R6 |
+| | -40 to 125 C at tt | 11.4 | | 15.3 | pA/rtHz | R6 |
 | Supply current | tt | | 2.05 | | mA | R1 |
 | | mismatch, 30 samples at tt | 1.96 | | 2.15 | mA | R1 |
-| | mismatch, 30 samples at ss_cold and at ff_hot | 1.85 | | 2.17 | mA | R5 |
+| | mismatch, 30 samples at ss_cold and at ff_hot | 1.97 | | 2.28 | mA | R5 |
 | Static current of one capacitor bank's hold, released | corners and crossings, IREF 22.5 to 27.5 uA | 3.63 | 4.19 | 5.56 | uA | R10 |
 | Phase margin, worst of the four conveyor loops, both ranges | corners | 49.5 | 55.8 | 62.5 | deg | R1 |
 | Gain margin, worst of the four conveyor loops, both ranges | corners | 10.3 | 11.8 | 14.3 | dB | R1 |
@@ -130,9 +130,9 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 | Overshoot of one biquad for an input step | corners, both ranges | | 0.05 | 0.06 | % | R1 |
 | Midband gain, model against transistors, both ranges | corners | | 0.012 | 0.020 | dB | R1 |
 | 1 dB compression, input peak at fc | model at tt, both ranges | 40 | | | uA | R3 |
-| IM3, two tones of 5 uA peak 1 MHz either side of fc, range A | model at tt | | -59.0 | | dBc | R3 |
-| IM3, the same, range B | model at tt | | -65.4 | | dBc | R3 |
-| Input IIP3, range A / range B | model at tt | | 150 / 215 | | uA | R3 |
+| IM3, two tones of 5 uA peak 1 MHz either side of fc, range A | model at tt | | -60.8 | | dBc | R3 |
+| IM3, the same, range B | model at tt | | -66.4 | | dBc | R3 |
+| Input IIP3, range A / range B | model at tt | | 165 / 228 | | uA | R3 |
 
 ## Runs
 
@@ -145,16 +145,16 @@ C).
 |---|---|---|---|
 | R1 | `signoff run signoff/wispbq.toml` (corners tt, ss_cold, ff_hot, mismatch with 30 fixed-seed samples where a row asks for it, the operating conditions rows, the power-up rows, the model bench); with the pending list as it now stands it ends SIGNOFF OPEN | 2026-12-25 | extracted |
 | R2 | `signoff run signoff/biquad.toml` (DRC, LVS, one biquad's fc_a, biquad.area_um2); it ends SIGNOFF PASS | 2026-12-25 | extracted |
-| R3 | `make sweeps` (long sweeps of the model at tt) | 2026-12-24 | model conveyors in the extracted biquad |
+| R3 | `make sweeps` (long sweeps of the model at tt) | 2026-12-25 | model conveyors in the extracted biquad |
 | R4 | `make crossings` (six crossings of process, temperature, supply and passives, and ss_cold) | 2026-12-25 | extracted |
-| R5 | `make mismatch_corners` (30 samples at ss_cold and ff_hot) | 2026-12-24 | schematic |
-| R6 | `make temperature` (tt, 1.8 V, typical passives, -40 to 125 C) | 2026-12-24 | extracted |
+| R5 | `make mismatch_corners` (30 samples at ss_cold and ff_hot) | 2026-12-25 | schematic |
+| R6 | `make temperature` (tt, 1.8 V, typical passives, -40 to 125 C) | 2026-12-25 | extracted |
 | R7 | `make thd_references` (VCM 50 mV off at ss_cold, IREF 10% off at tt) | 2026-12-24 | extracted |
-| R8 | `make vcm_sweep` (VCM source impedance 0 to 20 Ohm) | 2026-12-24 | schematic |
+| R8 | `make vcm_sweep` (VCM source impedance 0 to 20 Ohm) | 2026-12-25 | schematic |
 | R9 | `make datasheet_plots` (the typical curves) | 2026-12-24 | extracted |
-| R10 | `make hold` (the capacitor bank's hold alone, and the filter's fc, at the three corners and six crossings, IREF 22.5, 25 and 27.5 uA) | 2026-12-24 | capacitor bank schematic; filter extracted |
+| R10 | `make hold` (the capacitor bank's hold alone, and the filter's fc, at the three corners and six crossings, IREF 22.5, 25 and 27.5 uA) | 2026-12-25 | capacitor bank schematic; filter extracted |
 
-R1, R2, R4 and the response plot of the README were made after the last circuit change, the conveyor's load, tail and CC, with 25 uA driven into the IREF pin. R3 and R5 to R10 were made on 2026-12-24, before that change, with benches whose 1 MOhm across the IREF source fed the mirror 1.2 to 1.4 uA short, and were not run again, so their figures belong to the earlier conveyor.
+R1 to R6, R8, R10 and the response plot of the README were made after the last circuit change, the conveyor's load, tail and CC, with 25 uA driven into the IREF pin. R7 and R9 were made on 2026-12-24, before that change, with benches whose 1 MOhm across the IREF source fed the mirror 1.2 to 1.4 uA short, and were not run again, so their figures belong to the earlier conveyor.
 
 ## Typical characteristics
 
@@ -204,8 +204,8 @@ set by that swing.
 ### VCM
 VCM is the mid-rail reference for every conveyor's Y port and the return of both R1 resistors. The signal
 currents of R1 flow into it, so its source impedance adds a shared impedance between the two biquads. Two
-10 pF capacitors at the R1 returns inside the IP decouple it. With a 10 Ohm source, fc_a is 3.3% higher at tt
-than with an ideal one, and 5.4% to 8.7% higher with 20 Ohm (R8). With VCM 50 mV off vdd/2, together with
+10 pF capacitors at the R1 returns inside the IP decouple it. With a 10 Ohm source, fc_a is 3.1% higher at tt
+than with an ideal one, and 5.1% to 8.3% higher with 20 Ohm (R8). With VCM 50 mV off vdd/2, together with
 IREF 22.5 uA and a 500 Ohm load returned 100 mV above VCM, THD in range A is -36.2 to -39.9 dB, which misses
 the -40 dB limit (R1). VCM 50 mV below vdd/2 alone gives -38.1 dB at ss_cold, and 50 mV above
 -48.9 dB (R7).
@@ -229,7 +229,7 @@ Over the three corners and six crossings, each with IREF 22.5, 25 and 27.5 uA (R
 | Trip, IBP at which the hold releases, in percent of the IBP fed | 1.16 | 3.74 | % |
 | Release after IBP arrives | 382 | 724 | ns |
 | Static current of one capacitor bank, released | 3.63 | 5.56 | uA |
-| fc_a after release, at the 27 points | 36.2 | 73.5 | MHz |
+| fc_a after release, at the 27 points | 35.8 | 72.5 | MHz |
 
 The spread of the trip, about three to one, is set by the leak. Range A is reached at every one of those
 points; a hold left closed would give fc_a equal to fc_b. With IREF arriving 1 us after VDD, the switch gate
@@ -275,9 +275,9 @@ holds the largest midband gain error of both ranges to 0.5 dB.
 | Noise at fc, range A, model / transistors | 14.6 / 14.4 | 12.0 / 11.9 | 19.3 / 18.7 | pA/rtHz | R1 |
 | Noise at fc, range B, model / transistors | 13.0 / 12.9 | 10.9 / 10.9 | 16.7 / 16.4 | pA/rtHz | R1 |
 
-The model's THD is pessimistic. At 10 uA peak at tt it gave -41.1 dB in range A and -46.4 dB in range B,
-against -44.9 and -52.8 dB on the transistors of the earlier conveyor (R3). Its linearity records therefore overstate the
-distortion, by 4 to 6 dB at 10 uA. Its X
+The model's THD is pessimistic. At 10 uA peak at tt it gives -43.9 dB in range A and -49.7 dB in range B,
+against -46.7 and -53.9 dB on the transistors (R3). Its linearity records therefore overstate the
+distortion, by 3 to 4 dB at 10 uA. Its X
 port loaded by a capacitance alone is unstable, as the transistor conveyor is with only its source on X.
 
 ## Open items
@@ -298,6 +298,6 @@ which CI prints, and the design failures notes hold the attempts.
   passives set it there. A trim of R1 and R2 would be needed to hold fc over the full crossings.
 - fc against ideal conveyors. Within 5% at ss_cold and three of the six crossings, but fc_a is -8.3% at
   ff_cold_1v98_rclow, -10.6% at ff_hot_1v62_rclow and -9.7% at ff_hot_1v98_rchigh (R4).
-- VCM source impedance. fc_a moves 3.3% at tt and 4.3% at ff_hot between an ideal VCM and a 10 Ohm one (R8).
-- Model THD, 4 to 6 dB pessimistic on the earlier conveyor (R3).
+- VCM source impedance. fc_a moves 3.1% at tt and 4.0% at ff_hot between an ideal VCM and a 10 Ohm one (R8).
+- Model THD, 3 to 4 dB pessimistic (R3).
 - THD goal of -43 dB at every corner, not reached (-42.8 dB at ff_hot, R1).

@@ -1,4 +1,4 @@
-# Start-up hold of the capacitor bank, from `make hold` on 2026-12-24
+# Start-up hold of the capacitor bank, from `make hold` on 2026-12-25
 
 From `signoff sim crossings/crossings.toml capbank_hold ac --corner tt,ff_hot,ss_cold,ss_cold_1v62_rclow,tt_cold_1v80_rclow,ff_cold_1v98_rclow,ff_hot_1v62_rclow,ss_hot_1v62_rchigh,ff_hot_1v98_rchigh --at iref_dc=22.5u,25u,27.5u --samples 0 -j 4`, the bank's schematic alone with a copy of the conveyor's IBP diode, fed 9.86 uA scaled by IREF/25 uA. The trip is the IBP at which ready crosses VDD/2 on a ramp from zero over 10 ms, in percent of the IBP fed. The delay runs from the start of a 100 ns IBP edge, 1 us after VDD, to the switch gate line falling through VDD/2. The static current is the bank's own from VDD, released in range A.
 

@@ -1,12 +1,12 @@
-# Range A of the filter after the hold releases, from `make hold` on 2026-12-24
+# Range A of the filter after the hold releases, from `make hold` on 2026-12-25
 
 From `signoff sim crossings/crossings.toml capbank_hold ac --corner tt,ff_hot,ss_cold,ss_cold_1v62_rclow,tt_cold_1v80_rclow,ff_cold_1v98_rclow,ff_hot_1v62_rclow,ss_hot_1v62_rchigh,ff_hot_1v98_rchigh --at iref_dc=22.5u,25u,27.5u --samples 0 -j 4`, the ac bench on the extracted biquad with RANGE low for fc_a and high for fc_b. A bank left holding gives fc_a equal to fc_b.
 
 | Figure | tt | ff_hot | ss_cold | ss_cold_1v62_rclow | tt_cold_1v80_rclow | ff_cold_1v98_rclow | ff_hot_1v62_rclow | ss_hot_1v62_rchigh | ff_hot_1v98_rchigh |
 |---|---|---|---|---|---|---|---|---|---|
-| ac.fc_a_mhz at iref_dc=22.5u | 51.503 | 59.543 | 42.253 | 72.649 | 70.488 | 67.746 | 58.762 | 39.06 | 36.157 |
-| ac.fc_a_mhz at iref_dc=25u | 51.548 | 60.755 | 42.11 | 73.292 | 70.926 | 68.24 | 60.269 | 39.145 | 36.311 |
-| ac.fc_a_mhz at iref_dc=27.5u | 51.487 | 61.557 | 41.979 | 73.49 | 71 | 68.418 | 61.367 | 39.196 | 36.422 |
-| ac.fc_b_mhz at iref_dc=22.5u | 25.022 | 30.171 | 20.472 | 36.121 | 34.589 | 32.951 | 30.438 | 19.074 | 17.544 |
-| ac.fc_b_mhz at iref_dc=25u | 24.926 | 30.152 | 20.415 | 35.733 | 34.338 | 32.864 | 30.487 | 19.038 | 17.607 |
-| ac.fc_b_mhz at iref_dc=27.5u | 24.863 | 30.137 | 20.382 | 35.427 | 34.143 | 32.799 | 30.538 | 19.039 | 17.675 |
+| ac.fc_a_mhz at iref_dc=22.5u | 50.811 | 59.018 | 41.827 | 71.974 | 69.511 | 66.432 | 58.335 | 38.75 | 35.754 |
+| ac.fc_a_mhz at iref_dc=25u | 50.847 | 60.035 | 41.716 | 72.394 | 69.812 | 66.855 | 59.631 | 38.837 | 35.915 |
+| ac.fc_a_mhz at iref_dc=27.5u | 50.811 | 60.718 | 41.619 | 72.483 | 69.85 | 67.037 | 60.593 | 38.909 | 36.046 |
+| ac.fc_b_mhz at iref_dc=22.5u | 24.662 | 29.607 | 20.294 | 35.479 | 33.933 | 32.222 | 29.83 | 18.91 | 17.362 |
+| ac.fc_b_mhz at iref_dc=25u | 24.607 | 29.626 | 20.261 | 35.174 | 33.757 | 32.2 | 29.915 | 18.903 | 17.44 |
+| ac.fc_b_mhz at iref_dc=27.5u | 24.579 | 29.65 | 20.247 | 34.938 | 33.623 | 32.192 | 30.004 | 18.927 | 17.521 |
