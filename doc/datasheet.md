@@ -103,8 +103,8 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 | | ff, -40 C, 1.62 V, low R and C | | | -40.4 | dB | R1 |
 | | mismatch, 30 samples at tt and at ss_cold | | | -41.5 | dB | R1 |
 | | operating conditions, worst two at each corner (all six miss -40 dB) | | | -36.2 | dB | R1 |
-| | VCM 50 mV below vdd/2 alone, ss_cold | | | -38.1 | dB | R7 |
-| | IREF 22.5 or 27.5 uA alone, tt | | | -41.5 | dB | R7 |
+| | VCM 50 mV below vdd/2 alone, ss_cold | | | -38.6 | dB | R7 |
+| | IREF 22.5 or 27.5 uA alone, tt | | | -43.6 | dB | R7 |
 | THD, 10 uA peak at fc, range B | corners | | -53.9 | -48.8 | dB | R1 |
 | | ff, -40 C, 1.62 V, low R and C | | | -47.2 | dB | R1 |
 | | mismatch, 30 samples at tt and at ss_cold | | | -45.5 | dB | R1 |
@@ -149,12 +149,12 @@ C).
 | R4 | `make crossings` (six crossings of process, temperature, supply and passives, and ss_cold) | 2026-12-25 | extracted |
 | R5 | `make mismatch_corners` (30 samples at ss_cold and ff_hot) | 2026-12-25 | schematic |
 | R6 | `make temperature` (tt, 1.8 V, typical passives, -40 to 125 C) | 2026-12-25 | extracted |
-| R7 | `make thd_references` (VCM 50 mV off at ss_cold, IREF 10% off at tt) | 2026-12-24 | extracted |
+| R7 | `make thd_references` (VCM 50 mV off at ss_cold, IREF 10% off at tt) | 2026-12-25 | extracted |
 | R8 | `make vcm_sweep` (VCM source impedance 0 to 20 Ohm) | 2026-12-25 | schematic |
-| R9 | `make datasheet_plots` (the typical curves) | 2026-12-24 | extracted |
+| R9 | `make datasheet_plots` (the typical curves) | 2026-12-25 | extracted |
 | R10 | `make hold` (the capacitor bank's hold alone, and the filter's fc, at the three corners and six crossings, IREF 22.5, 25 and 27.5 uA) | 2026-12-25 | capacitor bank schematic; filter extracted |
 
-R1 to R6, R8, R10 and the response plot of the README were made after the last circuit change, the conveyor's load, tail and CC, with 25 uA driven into the IREF pin. R7 and R9 were made on 2026-12-24, before that change, with benches whose 1 MOhm across the IREF source fed the mirror 1.2 to 1.4 uA short, and were not run again, so their figures belong to the earlier conveyor.
+Every run above, and the response plot of the README, was made after the last circuit change, the conveyor's load, tail and CC, with 25 uA driven into the IREF pin.
 
 ## Typical characteristics
 
@@ -207,8 +207,8 @@ currents of R1 flow into it, so its source impedance adds a shared impedance bet
 10 pF capacitors at the R1 returns inside the IP decouple it. With a 10 Ohm source, fc_a is 3.1% higher at tt
 than with an ideal one, and 5.1% to 8.3% higher with 20 Ohm (R8). With VCM 50 mV off vdd/2, together with
 IREF 22.5 uA and a 500 Ohm load returned 100 mV above VCM, THD in range A is -36.2 to -39.9 dB, which misses
-the -40 dB limit (R1). VCM 50 mV below vdd/2 alone gives -38.1 dB at ss_cold, and 50 mV above
--48.9 dB (R7).
+the -40 dB limit (R1). VCM 50 mV below vdd/2 alone gives -38.6 dB at ss_cold, and 50 mV above
+-50.6 dB (R7).
 
 ### RANGE
 RANGE is a static 1.8 V CMOS pin. Two inverters inside the capacitor bank make the gate drives of the

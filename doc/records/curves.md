@@ -13,20 +13,21 @@ The curves of the datasheet are PNG files in doc/figures. Each is drawn by a scr
 
 The layout figure (doc/biquad_layout.png) comes from `make layout_plot`, and the conveyor's schematic (doc/figures/ccii_schematic.png) from `make schematic_plot`. Neither is remade here. The two figures of the model, thd_amplitude_model.png and noise_model.png, come from `make sweeps_plots` (doc/plots/model_sweeps.py) after `make sweeps`, and their titles name that run.
 
-## Runs of 2026-12-24
+## Runs of 2026-12-25
 
-Every run below had the extracted biquad and the bias mirror as its schematic, except the VCM sweep, which runs both as schematics. Run times are on this machine with `-j 2`.
+Every run below had the extracted biquad and the bias mirror as its schematic, except the VCM sweep, which runs both as schematics. They were made with 25 uA in the IREF pin, after the conveyor change of that day, while other runs shared the machine, so their times were not recorded.
 
-| Target | Runs | Time |
-|---|---|---|
-| `make temperature` | ac and noise at 10 temperatures, table and plot | 106 s and 120 s |
-| `make datasheet_plots`, temperature log present | ac at tt, ss_cold and ff_hot (21 s), noise, stability and function at tt (113 s), `make vcm_sweep` (27 s), plots | 173 s |
-| `make datasheet_plots`, every log present | plots alone | 9 s |
+| Target | Runs |
+|---|---|
+| `make temperature` | ac and noise at 10 temperatures, table and plot |
+| `make vcm_sweep` | vcm_check at tt, ss_cold and ff_hot, VCM source impedance 0 to 20 Ohm |
+| `make datasheet_plots` | ac at tt, ss_cold and ff_hot, noise, stability and function at tt, plots |
 
 ## Temperature
 
 The table is in the record "Centre frequency, midband gain and input noise at the centre against temperature", made by `make temperature` at tt and 1.8 V with typical passives. Between -40 C and 125 C we see:
 
-- fc_a falls from 53.19 to 48.84 MHz (+2.5% and -5.9% about its 51.89 MHz at 27 C), and fc_b from 25.52 to 23.69 MHz (+2.3% and -5.0%). The resistor coefficients alone (res_high_po, tc1 0.514e-3 and tc2 1.22e-6) raise R by about 6% from 27 C to 125 C, so most of the drift is the poly resistors and not the conveyors.
-- The midband gain moves by 0.34 dB in range A (16.16 to 16.50 dB) and 0.13 dB in range B.
-- The input noise at the centre rises from 12.4 to 16.9 pA/rtHz in range A and from 11.2 to 15.1 pA/rtHz in range B. It stays below the 25 pA/rtHz limit everywhere. The 15 pA/rtHz stretch goal is stated at typical (27 C) only, where it is met, and range A passes 15 pA/rtHz from 65 C up.
+- fc_a falls from 52.14 to 47.97 MHz (+2.5% and -5.7% about its 50.85 MHz at 27 C), and fc_b from 25.20 to 23.38 MHz (+2.4% and -5.0%). The resistor coefficients alone (res_high_po, tc1 0.514e-3 and tc2 1.22e-6) raise R by about 6% from 27 C to 125 C, so most of the drift is the poly resistors and not the conveyors.
+- The midband gain moves by 0.28 dB in range A (15.75 to 16.03 dB) and 0.17 dB in range B.
+- The input noise at the centre rises from 12.6 to 17.1 pA/rtHz in range A and from 11.4 to 15.3 pA/rtHz in range B. It stays below the 25 pA/rtHz limit everywhere. The 15 pA/rtHz stretch goal is stated at typical (27 C) only, where it is met, and range A passes 15 pA/rtHz from 65 C up.
+
