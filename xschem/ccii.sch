@@ -25,7 +25,7 @@ T {NX and NZ have L = 2 um for the X to
 Z ratio and the idle current.} 380 630 0 0 0.25 0.25 {}
 T {M1 and M2 have L = 0.25 um, because r_o at 0.15 um set
 R_x near 300 Ohm at 125 C. MT is 5.5 um, enough for a low
-V_DSsat at ss_cold, where the pair leaves 0.13 V,
+V_DSsat at ss_cold, where the pair leaves 0.12 V,
 with little capacitance on cs, which the loop's
 gain margin feels.} 660 630 0 0 0.25 0.25 {}
 T {NB and NP have no cascode, because at ff_hot V_GS

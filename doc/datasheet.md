@@ -290,7 +290,8 @@ which CI prints, and the design failures notes hold the attempts.
   100 mV above VCM. Range B meets -40 dB there. A new conveyor is the planned fix.
 - Device margin at ff_hot (a row of the project). PX of the filter conveyor of biquad 2 has 23.1 mV above
   V_DSsat against 50 mV (R1). Every change that gave PX 50 mV there (wider PX and PZ, wider cascodes) took
-  THD in range A at ff, -40 C, 1.62 V to -38.7 dB and the gain margin at ss_cold below 10 dB.
+  THD in range A at ff, -40 C, 1.62 V to -38.7 dB and the gain margin at ss_cold below 10 dB (`signoff sim`
+  runs of 2026-12-25 on the extracted biquad, design failures notes, Gain margin against THD).
 - Crossings. fc_a leaves 38 to 68 MHz (up to 72.4 MHz) and fc_b leaves 19 to 34 MHz (up to 35.2 MHz) at
   -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (35.9 and
   17.4 MHz, R4), and fc_b also falls below 19 MHz at ss, 125 C and 1.98 V with high R and C, a case that fails
