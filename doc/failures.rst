@@ -566,3 +566,46 @@ Gain margin against THD
    and -8.7% to -8.3, -10.6 and -9.7% at the three crossings that missed 5% before (``make crossings``,
    extracted, 2026-12-25, against ``make hold`` and ``make crossings`` of 2026-12-24, made before both
    changes). Both are listed.
+
+Range B at slow and hot
+-----------------------
+
+Figures in this part are from ``signoff sim`` on the extracted biquad with 25 uA in the IREF pin, runs of
+2026-12-25. The fc figures come from the ac bench at the crossings of ``crossings/crossings.toml``, and from
+a scratch configuration outside the repository that includes it and adds ff, -40 C, 1.62 V with low R and C.
+The THD figures come from the thd bench at ff_hot and the gain margins from the stability bench at ss_cold,
+both from ``signoff/wispbq.toml``.
+
+fc_b below 19 MHz at ss, 125 C, 1.62 V
+   The load M3/M4 at 4 um, taken for the gain margin and THD at 1.62 V, lowered fc_b at ss, 125 C, 1.62 V
+   with high R and C from 19.03 to 18.90 MHz. On the conveyor alone, the wider load raised gds of M3 by 11
+   to 15% at the same current, because its output conductance at L = 0.15 um follows its gm. That raised
+   R_x of the filter conveyor at 53.1 MHz from 112 to 125 Ohm there (``signoff sim crossings/crossings.toml
+   ccii_block``). A change that only lowers R_x does not mend it, because the same change raises fc_b at tt,
+   -40 C, 1.8 V with low R and C, 33.76 MHz against the 34 MHz top, nearly three times as much, and fc_a at
+   ff, -40 C with low R and C, 66.8 MHz against 68 MHz. The load back at 3 um gives 19.07, 34.28 and
+   68.4 MHz; M3/M4 at L = 0.18 um gives 19.61, 35.64 and 71.4 MHz. The two rows of range B together ask
+   that fc_b gain 0.10 MHz at ss, 125 C and no more than 0.24 MHz at tt, -40 C. Only a PX with more room at
+   1.62 V (a narrower VPC diode) moved them apart the right way, and it costs THD. Three attempts are
+   recorded:
+
+   - Input pair at L = 0.3 um, VPC diode 1.1 um, CC 5.5 um: fc_b 19.01 and 33.94 MHz, but thd_a -38.77 dB at
+     ff, -40 C, 1.62 V, -38.97 dB at ff_hot, and loop_gm 9.61 dB at ss_cold.
+   - Input pair at L = 0.3 um alone: fc_b 19.02 MHz at ss, 125 C, but 34.05 MHz at tt, -40 C; thd_a -40.09 dB
+     and loop_gm 10.51 dB.
+   - Input pair at L = 0.35 um, load 4.6 um: fc_b 19.002 and 33.91 MHz, loop_gm 10.53 dB, but thd_a -39.96 dB
+     at ff, -40 C, 1.62 V.
+
+   The pair's length lowers its gds by a quarter and raises the loop gain at low frequency, and a wider
+   load takes back fc at -40 C, where the load's gds is largest. The kept change sits between the second
+   and third attempts: the input pair at L = 0.33 um and the load at 4.4 um. fc_b reads 19.005 MHz at
+   ss, 125 C, 1.62 V and 33.95 MHz at tt, -40 C, 1.8 V, fc_a 67.0 and 67.4 MHz at ff, -40 C, 1.62 and 1.98 V,
+   thd_a -40.03 dB at ff, -40 C, 1.62 V, and loop_gm 10.52 dB at ss_cold. Both rows of range B hold by
+   less than 0.05 MHz. With ideal conveyors fc_b is 19.58 MHz at ss, 125 C, 1.62 V and 35.48 MHz at tt,
+   -40 C, 1.8 V, a ratio of 1.81 against the window's 1.79, so the conveyors must take fc_b down more at
+   -40 C than at 125 C, and little margin is left. The gm ratio of the pair to its load at tt falls from
+   2.67 to 2.42, and noise_a at tt rises from 14.4 to 14.8 pA/rtHz.
+
+   Other single changes screened on fc alone, none kept: CC 5.5 um (18.87 MHz at ss, 125 C), VPC diode
+   1.35 and 1.8 um (18.92, 18.89), pair 20 um (18.91), PX and PZ at L = 0.4 um with the pair at 0.3 um and
+   CC 5.5 um (18.89), cascodes at 4.5 um with the same (18.96).
