@@ -549,7 +549,7 @@ the product changed, and every row below is open for the conveyor's build.
 Bias and low supply
 -------------------
 
-Two faults were found after the candidates' reading, each with one row below. Figures are from ``signoff
+Three faults were found after the candidates' reading, each with one row below. Figures are from ``signoff
 run signoff/wispbq.toml`` of 2026-12-25 on the extracted biquad.
 
 .. list-table::
@@ -571,3 +571,8 @@ run signoff/wispbq.toml`` of 2026-12-25 on the extracted biquad.
      - medium
      - Rows in both ranges there; the same conveyor change.
      - thd_a_ff_cold_1v62 -40.40 dB, thd_b_ff_cold_1v62 -47.19 dB.
+   * - Q3
+     - fc_b 18.90 MHz at ss, 125 C, 1.62 V, high R and C, after Q1's load.
+     - low
+     - Row fc_b_ss_hot_1v62; four conveyor attempts, none kept.
+     - Listed unmet: each fix broke THD, gain margin, or fc_b at tt, -40 C.

@@ -586,8 +586,8 @@ fc_b below 19 MHz at ss, 125 C, 1.62 V
    ff, -40 C with low R and C, 66.8 MHz against 68 MHz. The load back at 3 um gives 19.07, 34.28 and
    68.4 MHz; M3/M4 at L = 0.18 um gives 19.61, 35.64 and 71.4 MHz. The two rows of range B together ask
    that fc_b gain 0.10 MHz at ss, 125 C and no more than 0.24 MHz at tt, -40 C. Only a PX with more room at
-   1.62 V (a narrower VPC diode) moved them apart the right way, and it costs THD. Three attempts are
-   recorded:
+   1.62 V (a narrower VPC diode) moved them apart the right way, and it costs THD. Four attempts are
+   recorded, all on the conveyor of the gain-margin change:
 
    - Input pair at L = 0.3 um, VPC diode 1.1 um, CC 5.5 um: fc_b 19.01 and 33.94 MHz, but thd_a -38.77 dB at
      ff, -40 C, 1.62 V, -38.97 dB at ff_hot, and loop_gm 9.61 dB at ss_cold.
@@ -595,17 +595,25 @@ fc_b below 19 MHz at ss, 125 C, 1.62 V
      and loop_gm 10.51 dB.
    - Input pair at L = 0.35 um, load 4.6 um: fc_b 19.002 and 33.91 MHz, loop_gm 10.53 dB, but thd_a -39.96 dB
      at ff, -40 C, 1.62 V.
+   - Input pair at L = 0.33 um, load 4.4 um: fc_b 19.005 MHz at ss, 125 C, 1.62 V and 33.95 MHz at tt, -40 C,
+     1.8 V, thd_a -40.03 dB at ff, -40 C, 1.62 V, loop_gm 10.52 dB at ss_cold (``signoff run
+     signoff/wispbq.toml`` of this change, extracted). It met every row of the project, but ``make hold``
+     showed fc_b at tt, -40 C, 1.8 V with low R and C and IREF 22.5 uA at 34.14 MHz, and ``make crossings``
+     34.08 MHz there at 1.98 V, both above 34 MHz. They read 33.93 and 33.86 MHz on the conveyor before the
+     change, so the attempt traded one failing case for another and was taken out.
 
    The pair's length lowers its gds by a quarter and raises the loop gain at low frequency, and a wider
-   load takes back fc at -40 C, where the load's gds is largest. The kept change sits between the second
-   and third attempts: the input pair at L = 0.33 um and the load at 4.4 um. fc_b reads 19.005 MHz at
-   ss, 125 C, 1.62 V and 33.95 MHz at tt, -40 C, 1.8 V, fc_a 67.0 and 67.4 MHz at ff, -40 C, 1.62 and 1.98 V,
-   thd_a -40.03 dB at ff, -40 C, 1.62 V, and loop_gm 10.52 dB at ss_cold. Both rows of range B hold by
-   less than 0.05 MHz. With ideal conveyors fc_b is 19.58 MHz at ss, 125 C, 1.62 V and 35.48 MHz at tt,
-   -40 C, 1.8 V, a ratio of 1.81 against the window's 1.79, so the conveyors must take fc_b down more at
-   -40 C than at 125 C, and little margin is left. The gm ratio of the pair to its load at tt falls from
-   2.67 to 2.42, and noise_a at tt rises from 14.4 to 14.8 pA/rtHz.
+   load takes back fc at -40 C, where the load's gds is largest. Along that line fc_b at ss, 125 C stays
+   within 0.01 MHz of 19 MHz while fc_b at tt, -40 C falls (pair 0.4 um with load 5 um: 19.000 and
+   33.84 MHz; 0.45 um with 5.4 um: 18.99 and 33.76 MHz), and IREF 22.5 uA raises fc_b at tt, -40 C by 0.18
+   to 0.19 MHz (``make hold``).
+   With ideal conveyors fc_b is 19.58 MHz at ss, 125 C, 1.62 V and 35.48 MHz at tt, -40 C, 1.8 V, a ratio of
+   1.81 against the window's 1.79, so the conveyors must take fc_b down more at -40 C than at 125 C, and
+   with IREF 22.5 uA the conveyors screened here leave no sizing that holds both. The conveyor stays as it
+   was, and fc_b_ss_hot_1v62 stays listed at 18.90 MHz. The push-pull conveyor of the candidates, or a trim
+   of R1 and R2, is left to decide it.
 
    Other single changes screened on fc alone, none kept: CC 5.5 um (18.87 MHz at ss, 125 C), VPC diode
    1.35 and 1.8 um (18.92, 18.89), pair 20 um (18.91), PX and PZ at L = 0.4 um with the pair at 0.3 um and
-   CC 5.5 um (18.89), cascodes at 4.5 um with the same (18.96).
+   CC 5.5 um (18.89), cascodes at 4.5 um with the same (18.96). On the fourth attempt, the VNC diode at 0.8 or 1.3 um gave
+   19.006 and 18.993 MHz, and 34.09 and 34.06 MHz at tt, -40 C, 1.98 V with IREF 22.5 uA.

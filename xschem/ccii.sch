@@ -11,8 +11,8 @@ saturation.} 60 -110 0 0 0.25 0.25 {}
 T {M3 and M4 are regular Vt, so their V_SD (the
 V_SG of PX) stays clear of V_DSsat at ff_hot.
 The short L puts the mirror pole above 2 GHz.
-W = 4.4 um lowers their V_SG for THD at 1.62 V;
-the gm ratio of the pair to them is 2.4 at tt.} 640 -110 0 0 0.25 0.25 {}
+W = 4 um lowers their V_SG for THD at 1.62 V
+and keeps the gm ratio near 2.7.} 640 -110 0 0 0.25 0.25 {}
 T {CC sets the dominant pole with the gates of PX
 and PZ. A smaller CC trades gain margin at
 ss_cold for THD at ff_hot. Biquad 2's filter
@@ -23,10 +23,8 @@ headroom between PX and its cascode. THD at
 ff_hot favours the cascode.} 1560 -110 0 0 0.25 0.25 {}
 T {NX and NZ have L = 2 um for the X to
 Z ratio and the idle current.} 380 630 0 0 0.25 0.25 {}
-T {M1 and M2 have L = 0.33 um. Their r_o against the
-load's sets R_x and how fc follows temperature: 0.33 um
-keeps fc_b in range at ss, 125 C, 1.62 V and at tt, -40 C,
-with high and low R and C. MT is 5.5 um, enough for a low
+T {M1 and M2 have L = 0.25 um, because r_o at 0.15 um set
+R_x near 300 Ohm at 125 C. MT is 5.5 um, enough for a low
 V_DSsat at ss_cold, where the pair leaves 0.12 V,
 with little capacitance on cs, which the loop's
 gain margin feels.} 660 630 0 0 0.25 0.25 {}
@@ -280,7 +278,7 @@ C {devices/lab_pin.sym} 480 260 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 420 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 520 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 760 80 0 1 {name=M3
-W=4.4
+W=4
 L=0.15
 nf=2
 mult=1
@@ -294,7 +292,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 80 0 0 {name=M4
-W=4.4
+W=4
 L=0.15
 nf=2
 mult=1
@@ -309,7 +307,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 330 0 0 {name=M1
 W=16
-L=0.33
+L=0.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +321,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 330 0 1 {name=M2
 W=16
-L=0.33
+L=0.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -42,8 +42,9 @@ From `signoff run signoff/wispbq.toml` on 2026-12-25, made after the last circui
 tail and CC), with both biquads as the extracted layout (Magic, capacitance only) and the bias mirror as a
 schematic, at the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R
 and C). Every bench drives 25 uA into the IREF pin. With the pending list as it now stands the run ends
-SIGNOFF OPEN: 47 of its 54 rows are met, and the seven that miss are all in `signoff/pending` with their
-figures (the project's device_margin and six rows of THD in range A over the stated operating conditions).
+SIGNOFF OPEN: 47 of its 55 rows are met, and the eight that miss are all in `signoff/pending` with their
+figures (the project's device_margin and fc_b_ss_hot_1v62, and six rows of THD in range A over the stated
+operating conditions).
 A release run (`--release`) admits no open row, so it would end SIGNOFF FAIL; it was not run for this table.
 Mismatch rows give the least and greatest of 30 fixed-seed samples at each corner they name.
 
@@ -82,9 +83,14 @@ Mismatch rows give the least and greatest of 30 fixed-seed samples at each corne
 | powerup_change_ab at -40 C and 1.98 V (ff; tt with IREF 22.5 uA), and its gate line below 1e-6 VDD (project rows) | uA | at most 10 | 1.7 | | 2.0 | met |
 | step_overshoot_a, step_overshoot_b (project rows) | % | at most 10 | 0.01, 0.05 | 0.02, 0.04 | 0.01, 0.06 | met |
 | model_gain_a (project row) | dB | 10 to 20 | 15.95 | 15.96 | 15.73 | met |
+| fc_b_ss_hot_1v62, fc_b at ss, 125 C, 1.62 V, high R and C (project row, under ss_cold) | MHz | 19 to 34 | | 18.90 | | missed |
 
 The headroom row holds at ss_cold by 3 mV: the filter keeps its gain within 0.5 dB of its 1.8 V value down
 to 1.617 V there.
+
+fc_b_ss_hot_1v62 misses its 19 MHz limit at ss, 125 C, 1.62 V with high R and C. Every conveyor change
+tried that brought it to 19 MHz took THD at ff, -40 C, 1.62 V, the gain margin at ss_cold, or fc_b at tt,
+-40 C with low R and C and IREF 22.5 uA past its limit (design failures notes, Range B at slow and hot).
 
 The conditions rows run THD at every combination of IREF 22.5 and 27.5 uA, a load at OUT of 500 Ohm or a short (1 mOhm)
 returned 100 mV below or above VCM, and VCM 50 mV below or above mid-rail, and hold the two worst

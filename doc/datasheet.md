@@ -89,6 +89,7 @@ Typical values are at tt. Minimum and maximum are over the runs that the last co
 | | -40 to 125 C at tt | 23.4 | | 25.2 | MHz | R6 |
 | | mismatch, 30 samples at ss_cold and at ff_hot | 20.9 | | 31.2 | MHz | R5 |
 | | crossings | 17.4 | | 35.2 | MHz | R4 |
+| | ss, 125 C, 1.62 V, high R and C (fails the 19 MHz limit) | 18.9 | | | MHz | R4 |
 | Midband current gain, range A | corners | 15.7 | 15.9 | 16.0 | dB | R1 |
 | | mismatch, 30 samples at tt | 15.7 | | 16.2 | dB | R1 |
 | | crossings | 14.6 | | 17.5 | dB | R4 |
@@ -295,8 +296,12 @@ which CI prints, and the design failures notes hold the attempts.
 - Crossings. fc_a leaves 38 to 68 MHz (up to 72.4 MHz) and fc_b leaves 19 to 34 MHz (up to 35.2 MHz) at
   -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (35.9 and
   17.4 MHz, R4), and fc_b also falls below 19 MHz at ss, 125 C and 1.98 V with high R and C, a case that fails
-  and that R4 does not run. fc_b is 18.9 MHz at ss, 125 C, 1.62 V with high R and C (R4). The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
+  and that R4 does not run. The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
   passives set it there. A trim of R1 and R2 would be needed to hold fc over the full crossings.
+- fc_b at ss, 125 C, 1.62 V with high R and C (a row of the project) fails: it reads 18.9 MHz against the
+  19 MHz limit (R4). Every conveyor change tried that brought it to 19 MHz took THD in range A at ff,
+  -40 C, 1.62 V above -40 dB, the gain margin at ss_cold below 10 dB, or fc_b at tt, -40 C with low R and C
+  above 34 MHz (design failures notes, Range B at slow and hot).
 - fc against ideal conveyors. Within 5% at ss_cold and three of the six crossings, but fc_a is -8.3% at
   ff_cold_1v98_rclow, -10.6% at ff_hot_1v62_rclow and -9.7% at ff_hot_1v98_rchigh (R4).
 - VCM source impedance. fc_a moves 3.1% at tt and 4.0% at ff_hot between an ideal VCM and a 10 Ohm one (R8).
