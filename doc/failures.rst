@@ -578,7 +578,8 @@ both from ``signoff/wispbq.toml``.
 
 fc_b below 19 MHz at ss, 125 C, 1.62 V
    The load M3/M4 at 4 um, taken for the gain margin and THD at 1.62 V, lowered fc_b at ss, 125 C, 1.62 V
-   with high R and C from 19.03 to 18.90 MHz. On the conveyor alone, the wider load raised gds of M3 by 11
+   with high R and C from 19.03 MHz (the fault's report, the earlier conveyor with 25 uA in the pin; not
+   run again here) to 18.90 MHz. On the conveyor alone, the wider load raised gds of M3 by 11
    to 15% at the same current, because its output conductance at L = 0.15 um follows its gm. That raised
    R_x of the filter conveyor at 53.1 MHz from 112 to 125 Ohm there (``signoff sim crossings/crossings.toml
    ccii_block``). A change that only lowers R_x does not mend it, because the same change raises fc_b at tt,
@@ -615,5 +616,6 @@ fc_b below 19 MHz at ss, 125 C, 1.62 V
 
    Other single changes screened on fc alone, none kept: CC 5.5 um (18.87 MHz at ss, 125 C), VPC diode
    1.35 and 1.8 um (18.92, 18.89), pair 20 um (18.91), PX and PZ at L = 0.4 um with the pair at 0.3 um and
-   CC 5.5 um (18.89), cascodes at 4.5 um with the same (18.96). On the fourth attempt, the VNC diode at 0.8 or 1.3 um gave
-   19.006 and 18.993 MHz, and 34.09 and 34.06 MHz at tt, -40 C, 1.98 V with IREF 22.5 uA.
+   CC 5.5 um (18.89), cascodes at 4.5 um with the same (18.96). On the fourth attempt, the VNC diode at
+   0.8 or 1.3 um gave 19.006 and 18.993 MHz, and 34.09 and 34.06 MHz at tt, -40 C, 1.98 V with IREF
+   22.5 uA.

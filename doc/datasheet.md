@@ -295,8 +295,8 @@ which CI prints, and the design failures notes hold the attempts.
   runs of 2026-12-25 on the extracted biquad, design failures notes, Gain margin against THD).
 - Crossings. fc_a leaves 38 to 68 MHz (up to 72.4 MHz) and fc_b leaves 19 to 34 MHz (up to 35.2 MHz) at
   -40 C with low R and C, and both fall below their windows at ff, 125 C, 1.98 V with high R and C (35.9 and
-  17.4 MHz, R4), and fc_b also falls below 19 MHz at ss, 125 C and 1.98 V with high R and C, a case that fails
-  and that R4 does not run. The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
+  17.4 MHz, R4). fc_b is also below 19 MHz at ff, 125 C, 1.62 V with high R and C (17.7 MHz, R4), and at ss,
+  125 C and 1.98 V with high R and C, a case that fails and that R4 does not run. The same filter with ideal conveyors leaves the window at -40 C with low R and C too, so the
   passives set it there. A trim of R1 and R2 would be needed to hold fc over the full crossings.
 - fc_b at ss, 125 C, 1.62 V with high R and C (a row of the project) fails: it reads 18.9 MHz against the
   19 MHz limit (R4). Every conveyor change tried that brought it to 19 MHz took THD in range A at ff,
